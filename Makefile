@@ -1,0 +1,75 @@
+# sugarmatch
+
+PDK_ROOT ?= /opt/pdk
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+PYTHON ?= build/venv/bin/python
+CONFIG := signoff/sugarmatch.toml
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+PLAIN := coil lna_pair cgm_bias startup enable fixed_bias
+WITH_COIL := input_match tank
+NETLISTS := $(PLAIN:%=build/netlist/%.spice) $(WITH_COIL:%=build/netlist/%.spice)
+BENCHES := sp noise startup func fixed
+
+.PHONY: all netlist sheets plots results test test-tcl test-skrf signoff clean $(BENCHES:%=sim-%)
+
+all: results
+
+# netlists from the xschem leaves, run from the top folder so that
+# xschem/coil.sym is found
+define xschem_netlist
+	@mkdir -p build/netlist $(HOME)/.xschem
+	@echo "netlist: $*"
+	@rm -f $@
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' -o build/netlist $<
+	@grep -q '^\.subckt $* ' $@ || { echo "netlist: $@ has no .subckt $*"; exit 1; }
+	@! grep -n 'IS MISSING' $@ || { echo "netlist: $@ has a missing symbol"; exit 1; }
+endef
+
+netlist: $(NETLISTS)
+
+$(PLAIN:%=build/netlist/%.spice): build/netlist/%.spice: xschem/%.sch
+	$(xschem_netlist)
+
+# The coil is placed as a primitive, so these two netlists include its
+# subcircuit to stand whole on their own.
+$(WITH_COIL:%=build/netlist/%.spice): build/netlist/%.spice: xschem/%.sch xschem/coil.sym build/netlist/coil.spice
+	$(xschem_netlist)
+	@echo '.include coil.spice' >> $@
+
+# sheets typed out again by their scripts, for the rebuilt check
+sheets:
+	@mkdir -p build/sheets
+	python3 xschem/draw_rf_sheets.py build/sheets
+	python3 xschem/draw_bias_sheets.py build/sheets
+
+# one bench at tt while designing
+$(BENCHES:%=sim-%): sim-%: netlist
+	signoff sim $(CONFIG) $* --corner tt
+
+results: $(BENCHES:%=sim-%)
+	@echo
+	@echo "Results at tt (schematic)"
+	@tclsh tcl/results.tcl sugarmatch $(BENCHES)
+
+# tests
+test: test-tcl test-skrf signoff
+
+test-tcl:
+	tclsh tests/stability.test
+
+test-skrf:
+	$(PYTHON) tests/skrf_check.py
+
+signoff: netlist sheets
+	@for config in $(CONFIGS); do \
+	    echo "signoff run $$config"; \
+	    signoff run $$config || exit 1; \
+	done
+
+clean:
+	rm -rf build
+
+# main curves at tt for the documents
+plots: sim-sp sim-startup
+	gnuplot -e "sp='build/signoff/sugarmatch.sim.sp/spec/sp/tt/sparams.txt'; startup='build/signoff/sugarmatch.sim.startup/spec/startup/tt/startup_current.txt'" doc/plots/plots.gp

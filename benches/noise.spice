@@ -1,0 +1,27 @@
+* noise: noise figure of sugarmatch at 2.4 GHz
+.include ../spice/sugarmatch.spice
+
+* supply and enable
+Vdd vdd 0 {vdd}
+Ven en_source 0 {vdd}
+Ren en_source en 1k
+
+* The port resistors are noiseless, and the source's own 290 K noise is added
+* below, so that NF is referred to T0 at every corner temperature.
+Vs source 0 dc 0 ac 1
+Rs source rfin 50 noisy=0
+Xdut rfin rfout en vdd 0 sugarmatch
+Rl rfout 0 50 noisy=0
+
+.control
+set num_threads=1
+noise v(rfout) Vs lin 1 2.4e9 2.4e9
+setplot noise1
+
+* F = 1 + (input-referred noise of the LNA) / (noise of 50 ohm at 290 K)
+let source_psd = 4*1.380649e-23*290*50
+let noise_factor = 1 + inoise_spectrum^2/source_psd
+let nf = 10*log10(noise_factor)
+echo "nf_db = $&nf"
+.endc
+.end

@@ -1,0 +1,56 @@
+* sp: S-parameters of sugarmatch from 0.1 to 10 GHz
+.include ../spice/sugarmatch.spice
+
+* supply and enable
+Vdd vdd 0 {vdd}
+Ven en_source 0 {vdd}
+Ren en_source en 1k
+
+Xdut rfin rfout en vdd 0 sugarmatch
+
+* 50 ohm ports
+V1 rfin 0 dc 0 ac 1 portnum 1 z0 50
+V2 rfout 0 dc 0 ac 1 portnum 2 z0 50
+
+.control
+set num_threads=1
+
+* bias point and headroom
+op
+let idd_ma = -1000*i(vdd)
+let vdd_minus_vg = v(vdd) - v(xdut.xcore.vg)
+let vcas = v(xdut.xcore.vcas)
+let gm_ma = @m.xdut.xcore.xbias.xma.msky130_fd_pr__nfet_01v8[gm]
+let id_mb = @m.xdut.xcore.xbias.xmb.msky130_fd_pr__nfet_01v8[id]
+let rset_ohm = v(xdut.xcore.xbias.nr)/id_mb
+let gm_rset = gm_ma*rset_ohm
+let ma_ua = 1e6*@m.xdut.xcore.xbias.xma.msky130_fd_pr__nfet_01v8[id]
+let mc_ua = 1e6*@m.xdut.xcore.xbias.xmc.msky130_fd_pr__nfet_01v8[id]
+echo "idd_ma = $&idd_ma"
+echo "vdd_minus_vg = $&vdd_minus_vg"
+echo "vcas = $&vcas"
+echo "rset_ohm = $&rset_ohm"
+echo "gm_rset = $&gm_rset"
+echo "ma_ua = $&ma_ua"
+echo "mc_ua = $&mc_ua"
+
+* 10 MHz steps, so 2.4 GHz is a grid point
+sp lin 991 0.1e9 10e9
+let s11 = db(S_1_1)
+let s21 = db(S_2_1)
+let s12 = db(S_1_2)
+let s22 = db(S_2_2)
+let zin = 50*(1 + S_1_1)/(1 - S_1_1)
+let rezin = real(zin)
+let imzin = imag(zin)
+meas sp s11_db find s11 at=2.4e9
+meas sp s21_db find s21 at=2.4e9
+meas sp s12_db find s12 at=2.4e9
+meas sp s22_db find s22 at=2.4e9
+meas sp rezin_ohm find rezin at=2.4e9
+meas sp imzin_ohm find imzin at=2.4e9
+
+* the post step reads this file for K and Delta
+wrdata sparams.txt S_1_1 S_2_1 S_1_2 S_2_2
+.endc
+.end

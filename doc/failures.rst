@@ -1,0 +1,69 @@
+Design failures
+===============
+
+Each note gives what failed, the cause and the fix. Runs were made with the
+kit's models at the corner named, on the schematic.
+
+Mirror diode too high at ss_cold
+--------------------------------
+
+With pfet_01v8 at 40 um / 0.5 um the M3 diode took 1.24 V at tt, which left
+Mb2 0.27 V. At ss_cold the loop current fell to 0.14 mA per leg instead of
+0.2 mA. The cause is the high threshold of the standard PMOS. The mirror
+(M3, M4, M5 and the start-up sense Ms) was moved to pfet_01v8_lvt, whose
+diode takes 0.67 V at tt and 0.82 V at ss_cold.
+
+Mirror ratio off by 12 %
+------------------------
+
+With pfet_01v8_lvt at 80 um / 0.5 um the Ma and Mb legs carried 0.285 mA and
+0.253 mA at tt, because M4 works at about 1 V and the M3 diode at 0.67 V and
+the short channel has little output resistance. gm(Ma)·Rset rose to 1.15
+and the supply power to 12.9 mW. The mirror was lengthened to 160 um / 1 um,
+which brought the legs within 4 % of each other.
+
+Start-up pull-down out of the model's range
+-------------------------------------------
+
+A single 0.42 um / 20 um NMOS as the weak pull-down of the sense node stops
+ngspice at ss with a fatal BSIM4 parameter check (Pclm negative). A single
+0.42 um / 8 um device ran, but at ff_cold it was stronger than the sensed
+loop current: the sense node sat at 0.96 V and the start-up gate at 0.66 V,
+so the start-up kept conducting while the loop ran. Four 0.42 um / 8 um
+devices in series fixed both, and the start-up gate now stays within
+0.4 mV of VSS at every corner (startup bench).
+
+Tone not resolved in the func bench
+-----------------------------------
+
+A global maximum step of 2 ns left the 2.44 GHz tone unresolved, so the
+fundamental of the EMF read 8.7 mV instead of 20 mV. A global maximum step
+of 20 ps resolved it but took 56 s, because it also held the 10 us ramp to
+that step. An unloaded pulse train that starts with the tone now caps the
+step only while the tone runs. With its edges at 1/32 of the tone period the
+gain was 0.3 dB off, and at 1/64 it agrees with 1/128 within 0.015 dB.
+
+Local runs without the kit's start-up file
+------------------------------------------
+
+Decks run by hand without the kit's ngspice start-up file (which sets
+``ngbehavior=hsa``) gave a func gain 0.34 dB lower than the same deck under
+``signoff sim``, which writes that file. Every figure in the documents comes
+from ``signoff sim`` or ``signoff run``. Run decks by hand only with the
+same start-up file.
+
+MIM multiplicity lost in a hand netlist
+---------------------------------------
+
+A hand-written netlist line with ``MF=4`` alone gave Cdc 1.26 pF instead of
+5 pF, and S11 at tt fell to -8.4 dB. The kit's MIM subcircuit ignores MF, and
+only ``m`` multiplies it. The kit's xschem symbol writes both, so netlists
+from the schematics are right. The same hand netlist without junction areas
+also detuned the match, which is why the schematics keep the symbols'
+ad, as, pd and ps expressions.
+
+ngspice crash on a measure in sp
+--------------------------------
+
+``meas sp NAME when VECTOR=VALUE`` after an ``sp`` analysis crashed ngspice 45
+with a segmentation fault. The sp bench uses ``find ... at=`` only.
