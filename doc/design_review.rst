@@ -58,8 +58,9 @@ the run that covers it. Bench figures are named as ``bench.figure``.
        every on interval, held by the project's row startup_off at every
        corner. The sense pull-down is four long devices in series, because
        one was strong enough at ff_cold to hold the start-up half on.
-     - ``startup.startup_gate_mv`` (row startup_off). The planted fault that
-       holds the start-up on is not built yet and is listed.
+     - ``startup.startup_gate_mv`` (row startup_off) at every corner. The
+       planted fault startup_sense_weak (Ms drawn 1 um wide) holds the
+       start-up on and fails startup_off at every corner.
    * - R6
      - Re(Zin) computed as ωT·Ls treats Cgs plus Miller as one capacitance
        and gives about 30 ohm instead of the intended 38 ohm.

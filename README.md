@@ -119,5 +119,7 @@ xschem/draw_bias_sheets.py. Edit the scripts, not the sheets.
 | func | benches/func.spice | gain_db of a -30 dBm 2.44 GHz tone after power-up |
 | fixed | benches/fixed.spice | s11_db of the fixed-current copy |
 
-The design review of the plan is kept in doc/design_review.rst, and the
+The planted fault startup_sense_weak (tests/faults) draws the start-up sense
+device 1 um wide instead of 10 um, and `signoff run` must see it fail the row
+startup_off. The design review of the plan is kept in doc/design_review.rst, and the
 design failures met so far in doc/failures.rst.
