@@ -23,8 +23,9 @@ the run that covers it. Bench figures are named as ``bench.figure``.
      - high
      - Low-voltage cascode loop: VG is taken from the drain of Ma2 and VCAS
        comes from its own leg (M5 into Mc) at about VGS(Ma2) + 0.3 V. The
-       mirror is pfet_01v8_lvt, so the M3 diode takes 0.82 V at ss_cold
-       instead of 1.24 V.
+       mirror is pfet_01v8_lvt, so the M3 diode takes about 0.8 V at
+       ss_cold instead of 1.24 V (hand-run operating points, listed in
+       doc/failures.rst).
      - ``sp.vdd_minus_vg``, ``sp.vcas`` and ``sp.idd_ma`` at every corner;
        rows s11, s21 and function at ss_cold.
    * - R2
@@ -40,15 +41,17 @@ the run that covers it. Bench figures are named as ``bench.figure``.
      - The body effect of Mb moves gm(Ma)·Rset to 0.83 to 1.15, so a
        0.47 kohm Rset starves M1 and S21 and NF fail at ss_hot.
      - medium
-     - Rset is sized from the simulated operating point (0.38 kohm), and
-       the bench prints gm(Ma)·Rset.
+     - Rset is sized from the simulated operating point (0.38 kohm in the sp
+       bench at tt), and the bench prints gm(Ma)·Rset (0.96 to 1.07 over the
+       four corners, signoff run on the schematic).
      - ``sp.gm_rset`` at every corner; rows s21 and nf at ss_hot.
    * - R4
      - A 7 uA start-up at ss_cold takes about 0.7 us to charge Ccas and the
        gate network, so the current is still 4 % short at 1 us.
      - medium
-     - The start-up pulls the mirror gate through M3 with tens of microamps
-       until the mirrored loop current turns it off.
+     - The start-up device pulls the mirror gate down until the mirrored
+       loop current turns it off. VG reaches 90 % of its final value 131 ns
+       after EN at ss_cold (startup bench, signoff run on the schematic).
      - ``startup.vg90_ns`` and ``startup.settle_pct`` at ss_cold.
    * - R5
      - A start-up device that keeps sinking current after the loop runs
@@ -76,8 +79,8 @@ the run that covers it. Bench figures are named as ``bench.figure``.
        the fundamental read over the last 20 cycles. An unloaded pulse train
        caps the step at 1/64 of the tone period only once the tone runs.
      - The func bench at every corner. The whole signoff run on the
-       schematic takes under 10 s on 8 cores, so the CI budget on the
-       extracted core is still to be measured.
+       schematic took 6 s on 8 cores, so the CI budget on the extracted core
+       is still to be measured.
    * - R8
      - The kit spreads Rset by -16.5 % to +16.8 %, not ±14 %, so Re(Zin)
        reaches about 58 ohm at ff_cold.

@@ -1,8 +1,12 @@
 Design failures
 ===============
 
-Each note gives what failed, the cause and the fix. Runs were made with the
-kit's models at the corner named, on the schematic.
+Each note gives what failed, the cause and the fix. Unless a note names a
+bench, its figures come from hand-run operating-point, sp or transient decks
+on the schematic at the corner named, made while the blocks were sized and
+before the benches existed. Those decks ran without the kit's ngspice start-up
+file, so their figures differ slightly from the bench runs (see the note on
+local runs below).
 
 Mirror diode too high at ss_cold
 --------------------------------
