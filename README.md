@@ -114,7 +114,7 @@ xschem/draw_bias_sheets.py. Edit the scripts, not the sheets.
 | Bench | Deck | Prints |
 |---|---|---|
 | sp | benches/sp.spice | s11_db, s21_db, s12_db, s22_db at 2.4 GHz, Re and Im of Zin, gm(Ma)·Rset, headroom; k_min and delta_max from tcl/stability.tcl |
-| noise | benches/noise.spice | nf_db, with the source referred to 290 K at every corner |
+| noise | benches/noise.spice | nf_db, with the source referred to 290 K at every corner; Lg, Ls, Ld, Rfeed and Rset each add their own noise (device contributions read once by hand at tt) |
 | startup | benches/startup.spice | settle_pct over six enables, power_mw, off_ua, startup_gate_mv, vg90_ns |
 | func | benches/func.spice | gain_db of a -30 dBm 2.44 GHz tone after power-up |
 | fixed | benches/fixed.spice | s11_db of the fixed-current copy |
