@@ -37,11 +37,10 @@ $(WITH_COIL:%=build/netlist/%.spice): build/netlist/%.spice: xschem/%.sch xschem
 	$(xschem_netlist)
 	@echo '.include coil.spice' >> $@
 
-# sheets typed out again by their scripts, for the rebuilt check
+# sheets typed out again by their script, for the rebuilt check
 sheets:
 	@mkdir -p build/sheets
-	python3 xschem/draw_rf_sheets.py build/sheets
-	python3 xschem/draw_bias_sheets.py build/sheets
+	python3 xschem/draw_sheets.py build/sheets
 
 # one bench at tt while designing
 $(BENCHES:%=sim-%): sim-%: netlist

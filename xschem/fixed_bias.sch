@@ -6,7 +6,7 @@ V {}
 S {}
 E {}
 T {Fixed bias legs} -560 -760 0 0 0.5 0.5 {}
-T {Typed out by xschem/draw_bias_sheets.py
+T {Typed out by xschem/draw_sheets.py
 Edit the script, not this sheet} -560 -725 0 0 0.15 0.15 {}
 T {2 x 5/0.15, 1/24 of M2 at its current
 density, so the Ma drain tracks M1} -40 -520 0 0 0.2 0.2 {}
@@ -16,9 +16,9 @@ T {1.5/0.5, narrow, so VGS is VGS(Ma2) + 0.3 V
 (VCAS near 1.18 V at tt) and the Ma and M1
 drains sit near 0.3 V, above VDSAT} 660 -520 0 0 0.2 0.2 {}
 T {0.35 x 9.07, about 10 kohm, adds under 0.1 dB
-of noise, sets 56 ns at the gate with Cdc and Cgs} 1310 -540 0 0 0.2 0.2 {}
-T {41 x 41, about 3.4 pF, under 20 ohm at 2.4 GHz} 1330 -340 0 0 0.2 0.2 {}
-T {wire load estimate until the core is drawn} 1260 -140 0 0 0.2 0.2 {}
+of noise, sets 56 ns at the gate with Cdc and Cgs} 1360 -540 0 0 0.2 0.2 {}
+T {41 x 41, about 3.4 pF, under 20 ohm at 2.4 GHz} 1360 -340 0 0 0.2 0.2 {}
+T {wire load estimate until the core is drawn} 1360 -140 0 0 0.2 0.2 {}
 N -180 -530 -180 -550 {lab=VG}
 N -220 -500 -240 -500 {lab=VCAS}
 N -180 -500 -120 -500 {lab=VSS}

@@ -6,7 +6,7 @@ V {}
 S {}
 E {}
 T {Bias start-up} -560 -760 0 0 0.5 0.5 {}
-T {Typed out by xschem/draw_bias_sheets.py
+T {Typed out by xschem/draw_sheets.py
 Edit the script, not this sheet} -560 -725 0 0 0.15 0.15 {}
 T {10/1 LVT, 1/16 of M3, about 13 uA
 when the loop runs} -40 -580 0 0 0.2 0.2 {}

@@ -99,8 +99,8 @@ lists what is still open, with its reason.
 | sugarmatch | spice/sugarmatch.spice | lna_core, input_match, tank, estimated routes to the coils |
 | sugarmatch_fixed | spice/sugarmatch_fixed.spice | the same LNA biased by fixed_bias |
 
-The sheets are typed out by xschem/draw_rf_sheets.py and
-xschem/draw_bias_sheets.py. Edit the scripts, not the sheets.
+The sheets are typed out by xschem/draw_sheets.py. Edit the script, not the
+sheets.
 
 | Port | Direction | Description |
 |---|---|---|
