@@ -41,8 +41,10 @@ let en_v = v(en)
 * waveform for the plot of the supply current
 wrdata startup_current.txt idd en_v
 
-* reference current, power and off current
-meas tran i_ref find idd at=$&t_off1
+* reference current, power and off current, read 10 ns ahead of each EN
+* edge so that no edge is caught
+let t_ref = t_off1 - 10n
+meas tran i_ref find idd at=$&t_ref
 let t_quiet = t_en2 - 1u
 meas tran i_off avg idd from=$&t_quiet to=$&t_en2
 let power_mw = 1000*i_ref*v(vdd)[length(idd)-1]
@@ -65,9 +67,9 @@ end
 echo "settle_pct = $&settle_pct"
 
 * start-up device gate at the end of every on interval
-let t_last = t_stop - 1n
-foreach t_end $&t_off1 $&t_off3 $&t_off4 $&t_off5 $&t_off6 $&t_last
-  meas tran kick find v(xdut.xcore.xstartup.kick) at=$t_end
+foreach t_end $&t_off1 $&t_off3 $&t_off4 $&t_off5 $&t_off6 $&t_stop
+  let t_gate = $t_end - 10n
+  meas tran kick find v(xdut.xcore.xstartup.kick) at=$&t_gate
   let kick_mv = 1000*abs(kick)
   if kick_mv > startup_gate_mv
     let startup_gate_mv = kick_mv
@@ -76,7 +78,7 @@ end
 echo "startup_gate_mv = $&startup_gate_mv"
 
 * time for VG to reach 90 % of its final value after the first enable
-meas tran vg_final find v(xdut.xcore.vg) at=$&t_off1
+meas tran vg_final find v(xdut.xcore.vg) at=$&t_ref
 let vg_90 = 0.9*vg_final
 meas tran t_vg90 when v(xdut.xcore.vg)=$&vg_90 rise=1
 let vg90_ns = 1e9*(t_vg90 - t_en1)

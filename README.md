@@ -46,7 +46,7 @@ the committed sources. The core is not drawn yet, so no figure is extracted.
 | Re(Zin) at 2.4 GHz | 46.8 ohm | | schematic, sp bench at tt |
 | gm(Ma)·Rset | 1.06 | | schematic, sp bench at tt |
 | Noise figure at 2.4 GHz | 1.90 dB | at most 4.0 dB (3.0 dB stretch) | schematic, noise bench at tt |
-| Bias current error 1 us after every enable | 0.0044 % | at most 2 % | schematic, startup bench at tt |
+| Bias current error 1 us after every enable | 0.0026 % | at most 2 % | schematic, startup bench at tt |
 | Supply power | 8.84 mW | at most 12 mW | schematic, startup bench at tt |
 | Off current | 0.005 uA | | schematic, startup bench at tt |
 | Time for VG to reach 90 % after EN | 87 ns | | schematic, startup bench at tt |
