@@ -11,7 +11,7 @@ WITH_COIL := input_match tank
 NETLISTS := $(PLAIN:%=build/netlist/%.spice) $(WITH_COIL:%=build/netlist/%.spice)
 BENCHES := sp noise startup func fixed
 
-.PHONY: all netlist sheets plots results test test-tcl test-skrf signoff clean $(BENCHES:%=sim-%)
+.PHONY: all netlist plots results test test-tcl test-skrf signoff clean $(BENCHES:%=sim-%)
 
 all: results
 
@@ -37,11 +37,6 @@ $(WITH_COIL:%=build/netlist/%.spice): build/netlist/%.spice: xschem/%.sch xschem
 	$(xschem_netlist)
 	@echo '.include coil.spice' >> $@
 
-# sheets typed out again by their script, for the rebuilt check
-sheets:
-	@mkdir -p build/sheets
-	python3 xschem/draw_sheets.py build/sheets
-
 # one bench at tt while designing
 $(BENCHES:%=sim-%): sim-%: netlist
 	signoff sim $(CONFIG) $* --corner tt
@@ -60,7 +55,7 @@ test-tcl:
 test-skrf:
 	$(PYTHON) tests/skrf_check.py
 
-signoff: netlist sheets
+signoff: netlist
 	@for config in $(CONFIGS); do \
 	    echo "signoff run $$config"; \
 	    signoff run $$config || exit 1; \

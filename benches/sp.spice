@@ -15,24 +15,14 @@ V2 rfout 0 dc 0 ac 1 portnum 2 z0 50
 .control
 set num_threads=1
 
-* bias point and headroom
+* bias point and headroom, from nets that the layout labels
 op
 let idd_ma = -1000*i(vdd)
 let vdd_minus_vg = v(vdd) - v(xdut.xcore.vg)
 let vcas = v(xdut.xcore.vcas)
-let gm_ma = @m.xdut.xcore.xbias.xma.msky130_fd_pr__nfet_01v8[gm]
-let id_mb = @m.xdut.xcore.xbias.xmb.msky130_fd_pr__nfet_01v8[id]
-let rset_ohm = v(xdut.xcore.xbias.nr)/id_mb
-let gm_rset = gm_ma*rset_ohm
-let ma_ua = 1e6*@m.xdut.xcore.xbias.xma.msky130_fd_pr__nfet_01v8[id]
-let mc_ua = 1e6*@m.xdut.xcore.xbias.xmc.msky130_fd_pr__nfet_01v8[id]
 echo "idd_ma = $&idd_ma"
 echo "vdd_minus_vg = $&vdd_minus_vg"
 echo "vcas = $&vcas"
-echo "rset_ohm = $&rset_ohm"
-echo "gm_rset = $&gm_rset"
-echo "ma_ua = $&ma_ua"
-echo "mc_ua = $&mc_ua"
 
 * 10 MHz steps, so 2.4 GHz is a grid point
 sp lin 991 0.1e9 10e9

@@ -69,7 +69,7 @@ echo "settle_pct = $&settle_pct"
 * start-up device gate at the end of every on interval
 foreach t_end $&t_off1 $&t_off3 $&t_off4 $&t_off5 $&t_off6 $&t_stop
   let t_gate = $t_end - 10n
-  meas tran kick find v(xdut.xcore.xstartup.kick) at=$&t_gate
+  meas tran kick find v(xdut.xcore.kick) at=$&t_gate
   let kick_mv = 1000*abs(kick)
   if kick_mv > startup_gate_mv
     let startup_gate_mv = kick_mv

@@ -7,6 +7,6 @@
 .subckt lna_core GATE SOURCE DRAIN EN VDD VSS
 Xpair GATE SOURCE DRAIN VCAS VSS lna_pair
 Xbias VDD VSS PG VG VCAS GATE cgm_bias
-Xstartup VDD VSS EN PG startup
+Xstartup VDD VSS EN PG KICK startup
 Xenable VDD VSS EN PG VG VCAS enable
 .ends lna_core

@@ -1,14 +1,16 @@
 * sugarmatch: 2.4 GHz cascode LNA with constant-gm bias
 .include lna_core.spice
+.include pair_estimates.spice
 .include ../build/netlist/input_match.spice
 .include ../build/netlist/tank.spice
 
 .subckt sugarmatch RFIN RFOUT EN VDD VSS
 Xmatch RFIN GATE_PAD SOURCE_PAD VSS input_match
 
-* route from Lg to the core, estimate
-Rgate GATE_PAD GATE 0.5
+* route from Lg to the core, estimate, then M1's gate electrode
+Rgate GATE_PAD GATE_ROUTE 0.5
 Cgate GATE_PAD VSS 30f
+Xpoly GATE_ROUTE GATE m1_gate_resistance
 
 * route from the core to Ls, estimate
 Rsource SOURCE_PAD SOURCE 0.2

@@ -6,8 +6,6 @@ V {}
 S {}
 E {}
 T {Constant-gm bias loop} -560 -760 0 0 0.5 0.5 {}
-T {Typed out by xschem/draw_sheets.py
-Edit the script, not this sheet} -560 -725 0 0 0.15 0.15 {}
 T {16 x 10/1 LVT, diode near 0.67 V at tt and 0.82 V
 at ss, -40 C, which leaves Mb2 and Mb headroom at 1.62 V} -40 -580 0 0 0.2 0.2 {}
 T {same as M3, L = 1 um holds 1:1 with VDS
@@ -27,10 +25,8 @@ T {5.73 x 5.5, about 0.39 kohm with heads,
 gm(Ma) near 2.7 mS and 0.2 mA per leg} -20 -120 0 0 0.2 0.2 {}
 T {0.35 x 9.07, about 10 kohm, adds under 0.1 dB
 of noise, sets 56 ns at the gate with Cdc and Cgs} 1760 -560 0 0 0.2 0.2 {}
-T {41 x 41, about 3.4 pF, under 20 ohm at 2.4 GHz} 1760 -360 0 0 0.2 0.2 {}
-T {wire load estimate} 1760 -160 0 0 0.2 0.2 {}
-T {wire load estimate} 2160 -160 0 0 0.2 0.2 {}
-T {Cwvg and Cwpg are estimates until the core is drawn} 1600 -60 0 0 0.2 0.2 {}
+T {4 units of 20.5 x 20.5 (2 x 2 in the layout), about 3.4 pF,
+under 20 ohm at 2.4 GHz} 1760 -360 0 0 0.2 0.2 {}
 N -180 -590 -180 -610 {lab=VDD}
 N -220 -560 -240 -560 {lab=PG}
 N -180 -560 -120 -560 {lab=VDD}
@@ -71,10 +67,6 @@ N 1600 -510 1600 -490 {lab=GATE}
 N 1620 -540 1640 -540 {lab=VSS}
 N 1600 -370 1600 -390 {lab=VCAS}
 N 1600 -310 1600 -290 {lab=VSS}
-N 1600 -170 1600 -190 {lab=VG}
-N 1600 -110 1600 -90 {lab=VSS}
-N 2000 -170 2000 -190 {lab=PG}
-N 2000 -110 2000 -90 {lab=VSS}
 C {devices/iopin.sym} -520 -680 0 0 {name=p1 lab=VDD}
 C {devices/iopin.sym} -520 -650 0 0 {name=p2 lab=VSS}
 C {devices/iopin.sym} -520 -620 0 0 {name=p3 lab=PG}
@@ -235,20 +227,6 @@ mult=1}
 C {devices/lab_pin.sym} 1600 -590 0 0 {name=l30 sig_type=std_logic lab=VG}
 C {devices/lab_pin.sym} 1600 -490 0 0 {name=l31 sig_type=std_logic lab=GATE}
 C {devices/lab_pin.sym} 1640 -540 0 1 {name=l32 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 -340 0 0 {name=Ccas model=cap_mim_m3_1 W=41 L=41 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 -340 0 0 {name=Ccas model=cap_mim_m3_1 W=20.5 L=20.5 MF=4 spiceprefix=X}
 C {devices/lab_pin.sym} 1600 -390 0 0 {name=l33 sig_type=std_logic lab=VCAS}
 C {devices/lab_pin.sym} 1600 -290 0 0 {name=l34 sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 1600 -140 0 0 {name=Cwvg
-m=1
-value=10f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1600 -190 0 0 {name=l35 sig_type=std_logic lab=VG}
-C {devices/lab_pin.sym} 1600 -90 0 0 {name=l36 sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 2000 -140 0 0 {name=Cwpg
-m=1
-value=10f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/lab_pin.sym} 2000 -190 0 0 {name=l37 sig_type=std_logic lab=PG}
-C {devices/lab_pin.sym} 2000 -90 0 0 {name=l38 sig_type=std_logic lab=VSS}

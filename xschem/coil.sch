@@ -6,8 +6,6 @@ V {}
 S {}
 E {}
 T {Coil, Q of 10 at 2.4 GHz} -560 -760 0 0 0.5 0.5 {}
-T {Typed out by xschem/draw_sheets.py
-Edit the script, not this sheet} -560 -725 0 0 0.15 0.15 {}
 T {fixed series resistance
 sets Q = 10 at 2.4 GHz} 60 -440 0 0 0.2 0.2 {}
 T {The L=1n default on the .subckt line

@@ -6,8 +6,6 @@ V {}
 S {}
 E {}
 T {Bias enable} -560 -760 0 0 0.5 0.5 {}
-T {Typed out by xschem/draw_sheets.py
-Edit the script, not this sheet} -560 -725 0 0 0.15 0.15 {}
 T {EN inverter for ENB} -40 -580 0 0 0.2 0.2 {}
 T {holds the mirror gates at VDD} 560 -580 0 0 0.2 0.2 {}
 T {holds VG at VSS, M1 gate

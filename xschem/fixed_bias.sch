@@ -6,8 +6,6 @@ V {}
 S {}
 E {}
 T {Fixed bias legs} -560 -760 0 0 0.5 0.5 {}
-T {Typed out by xschem/draw_sheets.py
-Edit the script, not this sheet} -560 -725 0 0 0.15 0.15 {}
 T {2 x 5/0.15, 1/24 of M2 at its current
 density, so the Ma drain tracks M1} -40 -520 0 0 0.2 0.2 {}
 T {4 x 5/0.15, 1/24 of M1, about 3.5 %
@@ -103,7 +101,7 @@ mult=1}
 C {devices/lab_pin.sym} 1200 -570 0 0 {name=l12 sig_type=std_logic lab=VG}
 C {devices/lab_pin.sym} 1200 -470 0 0 {name=l13 sig_type=std_logic lab=GATE}
 C {devices/lab_pin.sym} 1240 -520 0 1 {name=l14 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 -320 0 0 {name=Ccas model=cap_mim_m3_1 W=41 L=41 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 -320 0 0 {name=Ccas model=cap_mim_m3_1 W=20.5 L=20.5 MF=4 spiceprefix=X}
 C {devices/lab_pin.sym} 1200 -370 0 0 {name=l15 sig_type=std_logic lab=VCAS}
 C {devices/lab_pin.sym} 1200 -270 0 0 {name=l16 sig_type=std_logic lab=VSS}
 C {devices/capa.sym} 1200 -120 0 0 {name=Cwvg

@@ -6,8 +6,6 @@ V {}
 S {}
 E {}
 T {Input match} -560 -760 0 0 0.5 0.5 {}
-T {Typed out by xschem/draw_sheets.py
-Edit the script, not this sheet} -560 -725 0 0 0.15 0.15 {}
 T {Cdc bottom plate
 to substrate, estimate
 about 2500 um2} -40 -560 0 0 0.2 0.2 {}

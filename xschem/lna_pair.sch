@@ -6,8 +6,6 @@ V {}
 S {}
 E {}
 T {Cascode pair} -560 -760 0 0 0.5 0.5 {}
-T {Typed out by xschem/draw_sheets.py
-Edit the script, not this sheet} -560 -725 0 0 0.15 0.15 {}
 T {48 x 5/0.15, half of M1
 to limit the MID capacitance,
 same current density as its
@@ -16,8 +14,6 @@ T {96 x 5/0.15, about 4.7 mA at tt
 gm about 63 mS, Cgs plus Miller
 about 0.6 pF sets Lg + Ls
 short fingers keep Rg low} -40 -380 0 0 0.2 0.2 {}
-T {gate, cascode-node and drain wiring,
-estimates until the core is drawn} 400 -260 0 0 0.2 0.2 {}
 N -180 -590 -180 -610 {lab=DRAIN}
 N -220 -560 -240 -560 {lab=VCAS}
 N -180 -560 -120 -560 {lab=VSS}
@@ -26,12 +22,6 @@ N -220 -360 -240 -360 {lab=GATE}
 N -180 -360 -120 -360 {lab=VSS}
 N -180 -530 -180 -490 {lab=MID}
 N -180 -490 -180 -390 {lab=MID}
-N 400 -390 400 -410 {lab=GATE}
-N 400 -330 400 -310 {lab=VSS}
-N 600 -390 600 -410 {lab=MID}
-N 600 -330 600 -310 {lab=VSS}
-N 800 -390 800 -410 {lab=DRAIN}
-N 800 -330 800 -310 {lab=VSS}
 C {devices/ipin.sym} -500 -680 0 0 {name=p1 lab=GATE}
 C {devices/iopin.sym} -520 -650 0 0 {name=p2 lab=SOURCE}
 C {devices/iopin.sym} -520 -620 0 0 {name=p3 lab=DRAIN}
@@ -72,24 +62,3 @@ C {devices/lab_pin.sym} -180 -310 0 0 {name=l4 sig_type=std_logic lab=SOURCE}
 C {devices/lab_pin.sym} -240 -360 0 0 {name=l5 sig_type=std_logic lab=GATE}
 C {devices/lab_pin.sym} -120 -360 0 1 {name=l6 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} -180 -490 0 1 {name=l7 sig_type=std_logic lab=MID}
-C {devices/capa.sym} 400 -360 0 0 {name=Cwg
-m=1
-value=40f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/lab_pin.sym} 400 -410 0 0 {name=l8 sig_type=std_logic lab=GATE}
-C {devices/lab_pin.sym} 400 -310 0 0 {name=l9 sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 600 -360 0 0 {name=Cwm
-m=1
-value=20f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/lab_pin.sym} 600 -410 0 0 {name=l10 sig_type=std_logic lab=MID}
-C {devices/lab_pin.sym} 600 -310 0 0 {name=l11 sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 800 -360 0 0 {name=Cwd
-m=1
-value=30f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/lab_pin.sym} 800 -410 0 0 {name=l12 sig_type=std_logic lab=DRAIN}
-C {devices/lab_pin.sym} 800 -310 0 0 {name=l13 sig_type=std_logic lab=VSS}

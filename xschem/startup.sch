@@ -6,8 +6,6 @@ V {}
 S {}
 E {}
 T {Bias start-up} -560 -760 0 0 0.5 0.5 {}
-T {Typed out by xschem/draw_sheets.py
-Edit the script, not this sheet} -560 -725 0 0 0.15 0.15 {}
 T {10/1 LVT, 1/16 of M3, about 13 uA
 when the loop runs} -40 -580 0 0 0.2 0.2 {}
 T {0.42/8, four in series for 1 to 2 uA} -40 -440 0 0 0.2 0.2 {}
@@ -60,6 +58,7 @@ C {devices/iopin.sym} -520 -680 0 0 {name=p1 lab=VDD}
 C {devices/iopin.sym} -520 -650 0 0 {name=p2 lab=VSS}
 C {devices/ipin.sym} -500 -620 0 0 {name=p3 lab=EN}
 C {devices/iopin.sym} -520 -590 0 0 {name=p4 lab=PG}
+C {devices/opin.sym} -520 -560 0 0 {name=p5 lab=KICK}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} -200 -560 0 0 {name=Ms
 W=10
 L=1

@@ -6,8 +6,6 @@ V {}
 S {}
 E {}
 T {Output tank} -560 -760 0 0 0.5 0.5 {}
-T {Typed out by xschem/draw_sheets.py
-Edit the script, not this sheet} -560 -725 0 0 0.15 0.15 {}
 T {3 nH resonates at 2.4 GHz
 with C1 in series with C2
 plus the drain capacitance} -40 -560 0 0 0.2 0.2 {}
