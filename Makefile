@@ -11,7 +11,7 @@ WITH_COIL := input_match tank
 NETLISTS := $(PLAIN:%=build/netlist/%.spice) $(WITH_COIL:%=build/netlist/%.spice)
 BENCHES := sp noise startup func fixed
 
-.PHONY: all netlist plots results test test-tcl test-skrf signoff clean $(BENCHES:%=sim-%)
+.PHONY: all netlist plots results sim-op test test-tcl test-skrf signoff clean $(BENCHES:%=sim-%)
 
 all: results
 
@@ -41,7 +41,11 @@ $(WITH_COIL:%=build/netlist/%.spice): build/netlist/%.spice: xschem/%.sch xschem
 $(BENCHES:%=sim-%): sim-%: netlist
 	signoff sim $(CONFIG) $* --corner tt
 
-results: $(BENCHES:%=sim-%)
+# operating point by device name, on the schematic only
+sim-op: netlist
+	signoff sim $(CONFIG) op --corner tt --schematic
+
+results: sim-op $(BENCHES:%=sim-%)
 	@echo
 	@echo "Results at tt (schematic)"
 	@tclsh tcl/results.tcl sugarmatch $(BENCHES)
