@@ -11,7 +11,8 @@ WITH_COIL := input_match tank
 NETLISTS := $(PLAIN:%=build/netlist/%.spice) $(WITH_COIL:%=build/netlist/%.spice)
 BENCHES := sp noise startup func fixed
 
-.PHONY: all netlist plots results test test-tcl test-skrf signoff clean $(BENCHES:%=sim-%)
+.PHONY: all netlist plots results test test-tcl test-skrf signoff clean $(BENCHES:%=sim-%) \
+	crossings crossings-locked crossings-table crossings-runs
 
 all: results
 
@@ -51,6 +52,7 @@ test: test-tcl test-skrf signoff
 
 test-tcl:
 	tclsh tests/stability.test
+	tclsh tests/crossings.test
 
 test-skrf:
 	$(PYTHON) tests/skrf_check.py
@@ -64,6 +66,39 @@ signoff: netlist
 clean:
 	rm -rf build
 
-# main curves at tt for the documents
-plots: sim-sp sim-startup
-	gnuplot -e "sp='build/signoff/sugarmatch.sim.sp/spec/sp/tt/sparams.txt'; startup='build/signoff/sugarmatch.sim.startup/spec/startup/tt/startup_current.txt'" doc/plots/plots.gp
+# crossings outside CI, at most two simulations at once
+CROSSINGS_CONFIG := crossings/crossings.toml
+CROSSINGS := $(shell awk '/^\[/ { corner = ($$0 == "[[corner]]") } corner && $$1 == "name" { gsub(/"/, "", $$3); print $$3 }' $(CROSSINGS_CONFIG))
+LOCKED_CORNERS := tt ss_cold ss_hot ff_cold
+
+crossings: netlist
+	rm -rf $(CROSSINGS:%=build/crossings/%)
+	$(MAKE) -j2 crossings-runs CROSSINGS_RUN="$(CROSSINGS)"
+	$(MAKE) crossings-table
+
+crossings-locked: netlist
+	rm -rf $(LOCKED_CORNERS:%=build/crossings/%)
+	$(MAKE) -j2 crossings-runs CROSSINGS_RUN="$(LOCKED_CORNERS)"
+
+crossings-table:
+	@echo "crossings: runs made on commit $$(cat build/crossings/*/*/commit | sort -u | tr '\n' ' ')"
+	tclsh tcl/crossings.tcl $(CROSSINGS_CONFIG) build/crossings $(BENCHES) > build/crossings/table.txt
+	@cat build/crossings/table.txt
+
+crossings-runs: $(foreach corner,$(CROSSINGS_RUN),$(BENCHES:%=build/crossings/$(corner)/%/status))
+
+# Each run gets its own --out folder, so that two runs of one bench can go
+# at once. A run that misses a row, or fails, still ends here with its exit
+# status kept; the table then judges its figures or stops on their absence.
+build/crossings/%/status:
+	@rm -rf build/signoff/crossings/$* $(@D)
+	@mkdir -p $(@D)
+	@echo "crossings: $(subst /, ,$*)"
+	@git describe --always --dirty > $(@D)/commit
+	@signoff sim $(CROSSINGS_CONFIG) $(notdir $*) --corner $(patsubst %/,%,$(dir $*)) \
+	    --samples 0 -j 1 --out build/signoff/crossings/$* > $(@D)/sim.log 2>&1; \
+	    status=$$?; echo $$status > $@; \
+	    [ $$status = 0 ] || echo "crossings: $(subst /, ,$*) exited $$status, see $(@D)/sim.log"
+	@for file in table.md values.csv; do \
+	    [ ! -f build/signoff/crossings/$*/spec/$$file ] || cp build/signoff/crossings/$*/spec/$$file $(@D)/; \
+	done
