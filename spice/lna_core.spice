@@ -8,5 +8,5 @@
 Xpair GATE SOURCE DRAIN VCAS VSS lna_pair
 Xbias VDD VSS PG VG VCAS GATE cgm_bias
 Xstartup VDD VSS EN PG KICK startup
-Xenable VDD VSS EN PG VG VCAS enable
+Xenable VDD VSS EN PG VG enable
 .ends lna_core
