@@ -3,8 +3,11 @@
 
 * Supply ramps in 10 us and EN rises 0.5 us after it. After the first on
 * interval EN goes low for 3 us, then for 5 ns, 20 ns, 100 ns and 1 us, each
-* followed by 2 us on. Every enable is judged 1 us after its edge against the
-* current at the end of the first on interval.
+* followed by 2 us on. A train of ten 20 ns EN-low pulses 200 ns apart then
+* preconditions the seventh enable, which stays on for 2 us. The seven
+* enables are judged, the train's own short on intervals are not. Each judged
+* enable is held against one reference, the supply current at the end of the
+* first on interval, which is also the final value for the peak and the band.
 .param t_ramp=10u t_edge=1n t_on=2u
 .param t_en1=10.5u t_off1=13.5u
 .param t_en2={t_off1+3u}
@@ -12,21 +15,29 @@
 .param t_off4={t_en3+t_on} t_en4={t_off4+20n}
 .param t_off5={t_en4+t_on} t_en5={t_off5+100n}
 .param t_off6={t_en5+t_on} t_en6={t_off6+1u}
-.param t_stop={t_en6+t_on}
+.param t_train={t_en6+t_on} t_pulse=20n t_period=200n pulses=10
+.param t_en7={t_train+(pulses-1)*t_period+t_pulse}
+.param t_stop={t_en7+t_on}
 
 Vdd vdd 0 pwl(0 0 {t_ramp} {vdd})
-Ven en_source 0 pwl(0 0 {t_en1} 0 {t_en1+t_edge} {vdd}
+Ven en_step 0 pwl(0 0 {t_en1} 0 {t_en1+t_edge} {vdd}
 + {t_off1} {vdd} {t_off1+t_edge} 0 {t_en2} 0 {t_en2+t_edge} {vdd}
 + {t_off3} {vdd} {t_off3+t_edge} 0 {t_en3} 0 {t_en3+t_edge} {vdd}
 + {t_off4} {vdd} {t_off4+t_edge} 0 {t_en4} 0 {t_en4+t_edge} {vdd}
 + {t_off5} {vdd} {t_off5+t_edge} 0 {t_en5} 0 {t_en5+t_edge} {vdd}
 + {t_off6} {vdd} {t_off6+t_edge} 0 {t_en6} 0 {t_en6+t_edge} {vdd})
+Vtrain en_source en_step pulse(0 {-vdd} {t_train} {t_edge} {t_edge} {t_pulse-t_edge} {t_period} {pulses})
 Ren en_source en 1k
 
 * times for the control section
 .csparam t_en1={t_en1} t_off1={t_off1} t_en2={t_en2} t_off3={t_off3} t_en3={t_en3}
 .csparam t_off4={t_off4} t_en4={t_en4} t_off5={t_off5} t_en5={t_en5} t_off6={t_off6}
-.csparam t_en6={t_en6} t_stop={t_stop}
+.csparam t_en6={t_en6} t_train={t_train} t_en7={t_en7} t_stop={t_stop}
+
+* A reference current under 1 mA means that the loop never ran, and every
+* enable then reads a 100 % error. The least live reference is 2.3 mA (ss_cold,
+* a mismatch sample) and a dead loop draws microamperes.
+.csparam i_floor=1m
 
 Xdut rfin rfout en vdd 0 sugarmatch
 Rin rfin 0 50
@@ -37,6 +48,8 @@ set num_threads=1
 tran 1n $&t_stop 0 5n
 let idd = -i(vdd)
 let en_v = v(en)
+let vg = v(xdut.xcore.vg)
+let gate = v(xdut.gate)
 
 * waveform for the plot of the supply current
 wrdata startup_current.txt idd en_v
@@ -52,23 +65,91 @@ let off_ua = 1e6*i_off
 echo "power_mw = $&power_mw"
 echo "off_ua = $&off_ua"
 
-* current error 1 us after each enable
+* end of each judged on interval
+let t_end = vector(7)
+let t_end[0] = t_off1
+let t_end[1] = t_off3
+let t_end[2] = t_off4
+let t_end[3] = t_off5
+let t_end[4] = t_off6
+let t_end[5] = t_train
+let t_end[6] = t_stop
+
+* Judge each enable by vector operations on the waveform, not by meas, since
+* a failed meas would keep an earlier value or void the run. Divide by the
+* floor when the reference is under it, so that leakage never divides.
+let i_base = i_ref
+if i_ref < i_floor
+  let i_base = i_floor
+end
+let band = 0.02*i_ref
 let settle_pct = 0
-let startup_gate_mv = 0
-foreach n 1 2 3 4 5 6
-  let t_check = t_en$n + 1u
-  meas tran i_check find idd at=$&t_check
-  let error_pct = 100*abs(i_check - i_ref)/i_ref
+let settle_ns = 0
+let peak_ratio = 0
+let vg_peak = 0
+let gate_peak = 0
+foreach n 1 2 3 4 5 6 7
+  let index = $n - 1
+  let t_on_start = t_en$n
+  let t_on_end = t_end[index] - 10n
+
+  * largest error from 1 us after the edge to the end of the interval
+  let window = (time ge (t_on_start + 1u)) * (time le t_on_end)
+  let error_pct = 100*vecmax(abs(idd - i_ref)*window)/i_base
+  if i_ref < i_floor
+    let error_pct = 100
+  end
   echo settle_en{$n}_pct = $&error_pct
   if error_pct > settle_pct
     let settle_pct = error_pct
   end
+
+  * peak and the last time outside the 2 % band
+  let window = (time ge t_on_start) * (time le t_on_end)
+  let ratio = vecmax(idd*window)/i_base
+  let outside = (abs(idd - i_ref) gt band)*window
+  let entry_ns = 1e9*(vecmax(time*outside) - t_on_start)
+  if entry_ns < 0
+    let entry_ns = 0
+  end
+  echo peak_en{$n}_ratio = $&ratio
+  echo settle_en{$n}_ns = $&entry_ns
+  if ratio > peak_ratio
+    let peak_ratio = ratio
+  end
+  if entry_ns > settle_ns
+    let settle_ns = entry_ns
+  end
+
+  * VG and M1 gate peaks against VG at the end of the interval
+  meas tran vg_end find vg at=$&t_on_end
+  let vg_over = vecmax(vg*window) - vg_end
+  let gate_over = vecmax(gate*window) - vg_end
+  if vg_over > vg_peak
+    let vg_peak = vg_over
+  end
+  if gate_over > gate_peak
+    let gate_peak = gate_over
+  end
+end
+
+* a loop that never ran never settles
+if i_ref < i_floor
+  let settle_ns = 1e9*(t_stop - t_en1)
 end
 echo "settle_pct = $&settle_pct"
+echo "settle_ns = $&settle_ns"
+echo "peak_ratio = $&peak_ratio"
+let vg_overshoot_mv = 1000*vg_peak
+let gate_overshoot_mv = 1000*gate_peak
+echo "vg_overshoot_mv = $&vg_overshoot_mv"
+echo "gate_overshoot_mv = $&gate_overshoot_mv"
 
-* start-up device gate at the end of every on interval
-foreach t_end $&t_off1 $&t_off3 $&t_off4 $&t_off5 $&t_off6 $&t_stop
-  let t_gate = $t_end - 10n
+* start-up device gate at the end of every judged on interval
+let startup_gate_mv = 0
+foreach n 1 2 3 4 5 6 7
+  let index = $n - 1
+  let t_gate = t_end[index] - 10n
   meas tran kick find v(xdut.xcore.kick) at=$&t_gate
   let kick_mv = 1000*abs(kick)
   if kick_mv > startup_gate_mv
@@ -78,9 +159,9 @@ end
 echo "startup_gate_mv = $&startup_gate_mv"
 
 * time for VG to reach 90 % of its final value after the first enable
-meas tran vg_final find v(xdut.xcore.vg) at=$&t_ref
-let vg_90 = 0.9*vg_final
-meas tran t_vg90 when v(xdut.xcore.vg)=$&vg_90 rise=1
+meas tran vg_first find vg at=$&t_ref
+let above = (vg ge 0.9*vg_first)*(time ge t_en1)
+let t_vg90 = vecmin(time*above + t_stop*(1 - above))
 let vg90_ns = 1e9*(t_vg90 - t_en1)
 echo "vg90_ns = $&vg90_ns"
 .endc
