@@ -71,3 +71,41 @@ ngspice crash on a measure in sp
 
 ``meas sp NAME when VECTOR=VALUE`` after an ``sp`` analysis crashed ngspice 45
 with a segmentation fault. The sp bench uses ``find ... at=`` only.
+
+Cascode bias discharged while EN is low
+---------------------------------------
+
+The enable block pulled VCAS and its 3.4 pF Ccas to VSS whenever EN was low.
+After a short EN-low pulse M1's gate had not yet discharged through Rfeed,
+and when EN rose the cascodes stayed off while M5 recharged Ccas. VG ran up
+ahead of them to about 1.7 V at tt and M1's gate followed, so M1 conducted
+hard once VCAS returned. In the startup bench the peak supply current was
+5.0 to 5.8 times its final value at the four corners, M1's gate rose 0.46 to
+0.82 V above its bias, and the current last entered its 2 % band 345 to
+822 ns after the edge. The pull-down on VCAS was removed. Ccas now keeps its
+charge while EN is low and only Mc drains it, so the cascodes conduct as soon
+as EN rises. The peak is now at most 1.0006 times the final current at the
+four corners and the band is entered within 589 ns (ss_hot).
+
+Dead-loop floor above a live loop
+---------------------------------
+
+The startup bench first took its dead-loop floor as half the budgeted supply
+current (2.77 mA). One of ten mismatch samples at ss_cold settles at
+2.34 mA, so the bench read a 100 % error on a loop that ran. The floor is now
+1 mA, far below every live loop and about a thousand times the current of a
+loop that never started.
+
+Start-up faults that never fired
+--------------------------------
+
+A start-up that fires at the first enable only was first sought in four
+forms in the startup bench. With the weak pull-down of SNS moved to KICK, or
+with its gates on KICK, SNS rose with the supply during the ramp and the
+start-up never fired, not even at the first enable, at any corner. A keeper
+PMOS on SNS driven by KICK did the same at three corners and fired once at
+ss_cold. With the start-up inverter sensing VCAS, Mc still carries about
+0.1 mA when EN falls and drains Ccas by about 0.3 V in a 20 ns EN-low pulse,
+so the start-up fired after every pulse. The planted fault replaces the
+pull-down chain with one MIM unit on SNS. The capacitor holds SNS low through
+the ramp, and nothing discharges it after the first enable.
