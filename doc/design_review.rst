@@ -35,8 +35,8 @@ the run that covers it. Bench figures are named as ``bench.figure``.
      - Every enable is judged against one reference, the supply current at
        the end of the first on interval.
      - ``startup.settle_pct`` (row bias_settling) at every corner. The planted
-       fault of a start-up that fires only once is not built yet and is
-       listed in signoff/pending.
+       fault startup_once (the sense pull-down replaced by a capacitor)
+       fires at the first enable only and fails bias_settling at tt.
    * - R3
      - The body effect of Mb moves gm(Ma)·Rset to 0.83 to 1.15, so a
        0.47 kohm Rset starves M1 and S21 and NF fail at ss_hot.
@@ -120,3 +120,142 @@ the run that covers it. Bench figures are named as ``bench.figure``.
        with ``noise.nf_db``.
      - Not built yet: the rule stands in the model's row of
        signoff/pending.
+
+Review of the first schematic
+-----------------------------
+
+The whole circuit was later run on the schematic at the four corners, at
+nine crossings and under start-up stress, and its findings are listed
+here with the same columns. The figures in the Fix column come from
+``signoff sim`` on the schematic at the corner named unless they say
+otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 27 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - A1
+     - The documents said that the loop holds gm(M1). gm(M1) follows
+       1/Rset, and Rset spans 320 to 450 ohm over the corners, so gm(M1)
+       spreads more with the loop than with a fixed current.
+     - high
+     - The README states what the loop does as measured, beside the
+       fixed-current copy. The fixed bench prints Re(Zin) and Im(Zin) at
+       2.4 GHz beside S11.
+     - ``fixed.s11_db``, ``fixed.rezin_ohm``, ``fixed.imzin_ohm``,
+       ``sp.rezin_ohm`` and ``sp.imzin_ohm`` at every corner and at the
+       crossings (doc/crossings.rst).
+   * - A2
+     - After a short EN-low pulse the VCAS pull-down had emptied Ccas, so
+       VG and M1's gate ran ahead of the cascodes. The peak supply current
+       reached 5.0 to 5.8 times its final value and settled 345 to 822 ns
+       after the edge.
+     - medium
+     - The VCAS pull-down (Mvc) is removed. Ccas keeps its charge while EN
+       is low and only Mc drains it. The peak is now at most 1.0006 times
+       the final current at the four corners, and the current settles
+       within 589 ns (ss_hot).
+     - ``startup.peak_ratio`` (row enable_peak, at most 1.5) and
+       ``startup.settle_ns`` (row enable_settling_time, under 1 us) at
+       every corner.
+   * - A3
+     - settle_pct read the current at one instant 1 us after each edge, so
+       ringing or drift could pass.
+     - medium
+     - settle_pct is the largest error from 1 us after each judged enable
+       to the end of its on interval.
+     - ``startup.settle_pct`` (row bias_settling) at every corner.
+   * - A4
+     - M1's poly gate resistance (about 5.6 ohm) was simulated nowhere,
+       because the kit's model has rgatemod = 0 and the extraction is
+       capacitance only.
+     - medium
+     - spice/pair_estimates.spice holds it as a series resistor with its
+       basis, and both tops place it between the gate route and the core.
+     - ``noise.nf_db`` and ``sp.rezin_ohm`` at every corner.
+   * - A5
+     - The sp bench read gm(Ma) and Id(Mb) by device name, which
+       extraction renumbers.
+     - medium
+     - Those reads moved to the op bench, which binds no row and runs
+       under ``make`` with ``--schematic``. The benches that signoff runs
+       probe only VG, VCAS and KICK at lna_core's own level.
+     - ``signoff run`` on the extracted core; ``make sim-op``.
+   * - A6
+     - The sheets were typed out by a 403-line schematic writer.
+     - low
+     - The script and its rebuilt check are retired. The sheets are the
+       sources, and the planted faults patch them.
+     - ``make netlist``.
+   * - A7
+     - S21 peaks below the band at tt and at the slow corners.
+     - low
+     - Not done yet. It belongs to the datasheet and the model, which are
+       listed in signoff/pending.
+     - None yet.
+   * - A8
+     - The supply current spreads 6.9 % (one sigma) over mismatch at tt.
+     - low
+     - Not done yet. The spread goes in the datasheet, which is listed in
+       signoff/pending.
+     - None yet.
+
+Review of the drawn-core plan
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 27 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - B1
+     - A planted fault that patches only a sheet leaves the drawn core
+       unchanged once its layout runs, so the fault is not caught.
+     - high
+     - Every fault inside the core patches layout/lna_core.tcl as well as
+       the sheet and stays LVS-clean.
+     - The faults startup_sense_weak and startup_once in
+       ``signoff run signoff/sugarmatch.toml`` with the core drawn.
+   * - B2
+     - Probes into the core's sub-blocks (xstartup.kick, xbias.nr) find no
+       vector in the flat extracted core.
+     - high
+     - KICK is a port of the start-up and a net of lna_core. The benches
+       probe VG, VCAS and KICK only, and the layout labels them in its top
+       cell.
+     - startup and sp under ``signoff run`` with the layout key.
+   * - B3
+     - A loop dead at every enable gave a leakage reference, and every
+       later check passed against it.
+     - medium
+     - A reference under 1 mA reads as a 100 % error. A dead loop also
+       reads the whole interval as its settling time.
+     - Rows bias_settling and enable_settling_time at every corner; the
+       fault startup_once.
+   * - B4
+     - The fixed-current copy lost the pair's wire loads with the drawn
+       core, and a gate resistor in one top only would shift its Re(Zin)
+       more than the loop narrows it.
+     - medium
+     - spice/pair_estimates.spice holds M1's gate resistance, which both
+       tops place, and the pair's wiring, which only the copy places
+       because the drawn core carries its own. The copy is tagged
+       schematic.
+     - fixed and sp at every corner.
+   * - B5
+     - A train of 20 ns EN-low pulses leaves 180 ns on intervals, too short
+       for a window that starts 1 us after the edge, and a last enable
+       judged alone was bound by nothing.
+     - medium
+     - The train preconditions a seventh enable that stays on for 2 us and
+       is judged like the others. Its peak and settling time are rows.
+     - Rows enable_peak and enable_settling_time at every corner.
