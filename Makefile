@@ -11,7 +11,7 @@ WITH_COIL := input_match tank
 NETLISTS := $(PLAIN:%=build/netlist/%.spice) $(WITH_COIL:%=build/netlist/%.spice)
 BENCHES := sp noise startup func fixed
 
-.PHONY: all netlist plots results test test-tcl test-skrf signoff clean $(BENCHES:%=sim-%)
+.PHONY: all netlist layout layout-plot plots results test test-tcl test-skrf signoff clean $(BENCHES:%=sim-%)
 
 all: results
 
@@ -36,6 +36,17 @@ $(PLAIN:%=build/netlist/%.spice): build/netlist/%.spice: xschem/%.sch
 $(WITH_COIL:%=build/netlist/%.spice): build/netlist/%.spice: xschem/%.sch xschem/coil.sym build/netlist/coil.spice
 	$(xschem_netlist)
 	@echo '.include coil.spice' >> $@
+
+# drawn core from the kit's device generators
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: build/layout/lna_core.gds
+
+build/layout/lna_core.gds: layout/lna_core.tcl
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/layout/lna_core.log 2>&1
+	@grep '^lna_core:' build/layout/lna_core.log
+	@test -s $@
 
 # one bench at tt while designing
 $(BENCHES:%=sim-%): sim-%: netlist

@@ -1,0 +1,326 @@
+# lna_core layout
+
+snap internal
+load lna_core -force
+
+# Units and painting
+proc u {x} { expr {round($x * 200)} }
+proc rect {layer x1 y1 x2 y2} {
+    box values [u $x1] [u $y1] [u $x2] [u $y2]
+    paint $layer
+}
+proc pin {name layer x1 y1 x2 y2} {
+    rect $layer $x1 $y1 $x2 $y2
+    label $name c $layer
+}
+
+# Place a kit generator centred on (cx, cy)
+proc device {gen name cx cy params} {
+    box 0 0 0 0
+    magic::gencell sky130::$gen $name {*}$params
+    select cell $name
+    lassign [select bbox] x1 y1 x2 y2
+    move to [expr {[u $cx] - ($x2 - $x1) / 2}] [expr {[u $cy] - ($y2 - $y1) / 2}]
+    select clear
+}
+
+# Via stacks
+proc v1 {x1 y1 x2 y2} { rect via1 $x1 $y1 $x2 $y2 }
+proc v2 {x1 y1 x2 y2} { rect via2 $x1 $y1 $x2 $y2 }
+
+# Stacked vias centred on (x, y) from metal a to metal b
+proc stack {x y a b} {
+    set cuts {1 via1 2 via2 3 via3}
+    for {set m $a} {$m <= $b} {incr m} {
+        rect m$m [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
+    }
+    for {set m $a} {$m < $b} {incr m} {
+        rect [dict get $cuts $m] [expr {$x - 0.17}] [expr {$y - 0.17}] [expr {$x + 0.17}] [expr {$y + 0.17}]
+    }
+}
+proc column_via {x y1 y2} {
+    rect m1 [expr {$x - 0.13}] [expr {$y1 - 0.06}] [expr {$x + 0.13}] [expr {$y2 + 0.06}]
+    v1 [expr {$x - 0.13}] $y1 [expr {$x + 0.13}] $y2
+}
+
+# Substrate ring, tap and li only so that m1 can cross it
+proc ring {x1 y1 x2 y2} {
+    set w 0.5
+    foreach {a b c d} [list $x1 $y1 $x2 [expr {$y1 + $w}] $x1 [expr {$y2 - $w}] $x2 $y2 \
+                            $x1 $y1 [expr {$x1 + $w}] $y2 [expr {$x2 - $w}] $y1 $x2 $y2] {
+        rect psd $a $b $c $d
+        rect li $a $b $c $d
+        rect psc [expr {$a + 0.12}] [expr {$b + 0.12}] [expr {$c - 0.12}] [expr {$d - 0.12}]
+    }
+}
+proc ring_tie {x1 y1 x2 y2} {
+    rect m1 [expr {$x1 - 0.06}] [expr {$y1 - 0.06}] [expr {$x2 + 0.06}] [expr {$y2 + 0.06}]
+    rect mcon $x1 $y1 $x2 $y2
+}
+
+# Ring section of 0.5 um taken up to m2
+proc ring_via {x1 y1 x2 y2} {
+    rect m1 $x1 $y1 $x2 $y2
+    rect m2 $x1 $y1 $x2 $y2
+    rect mcon [expr {$x1 + 0.12}] [expr {$y1 + 0.12}] [expr {$x2 - 0.12}] [expr {$y2 - 0.12}]
+    rect via1 [expr {$x1 + 0.09}] [expr {$y1 + 0.09}] [expr {$x2 - 0.09}] [expr {$y2 - 0.09}]
+}
+
+# Well tap ring of a pfet generator (li 0.17 wide) taken up to m2
+proc well_tie {x y1 y2} {
+    rect mcon [expr {$x - 0.085}] $y1 [expr {$x + 0.085}] $y2
+    rect m1 [expr {$x - 0.2}] [expr {$y1 - 0.06}] [expr {$x + 0.2}] [expr {$y2 + 0.06}]
+    rect via1 [expr {$x - 0.15}] $y1 [expr {$x + 0.15}] $y2
+    rect m2 [expr {$x - 0.2}] [expr {$y1 - 0.1}] [expr {$x + 0.2}] [expr {$y2 + 0.1}]
+}
+
+# Pair: M1 in four rows, M2 in two
+set px 8.0
+set rows {16.0 22.2 28.4 34.6 41.2 47.4}
+foreach cy $rows i {0 1 2 3 4 5} {
+    set name [expr {$i < 4 ? "xm1_$i" : "xm2_$i"}]
+    device sky130_fd_pr__nfet_01v8 $name $px $cy {w 5 l 0.15 nf 24 guard 0}
+    for {set k 0} {$k <= 24} {incr k} {
+        set x [expr {$px + ($k - 12) * 0.48}]
+        if {($k % 2 == 0) == ($i % 2 == 0)} {
+            column_via $x [expr {$cy - 2.35}] [expr {$cy - 0.25}]
+        } else {
+            column_via $x [expr {$cy + 0.25}] [expr {$cy + 2.35}]
+        }
+    }
+}
+
+# Pair straps: sources and drains of facing half rows share one plate
+set plates {
+    SOURCE 13.55 15.85  MID 16.15 22.05  SOURCE 22.35 28.25  MID 28.55 34.45  SOURCE 34.75 37.05
+    MID 38.75 41.05  DRAIN 41.35 47.25  MID 47.55 49.85
+}
+foreach {net y1 y2} $plates {
+    rect m2 [expr {$px - 5.95}] $y1 [expr {$px + 5.95}] $y2
+}
+set stripes {-5.0 SOURCE -3.75 MID -2.5 DRAIN -1.25 SOURCE 0 MID 1.25 DRAIN 2.5 SOURCE 3.75 MID 5.0 DRAIN}
+set reach {SOURCE {0 37.05} MID {16.15 49.85} DRAIN {41.35 53.5}}
+foreach {dx net} $stripes {
+    set x [expr {$px + $dx}]
+    lassign [dict get $reach $net] y1 y2
+    rect m3 [expr {$x - 0.4}] $y1 [expr {$x + 0.4}] $y2
+    foreach {plate p1 p2} $plates {
+        if {$plate eq $net} { v2 [expr {$x - 0.33}] [expr {$p1 + 0.1}] [expr {$x + 0.33}] [expr {$p2 - 0.1}] }
+    }
+}
+pin SOURCE m3 [expr {$px - 5.4}] 0 [expr {$px + 5.4}] 1.5
+pin DRAIN m3 [expr {$px - 5.4}] 52.0 [expr {$px + 5.4}] 53.5
+
+# Pair gates: M1 strapped on both sides, M2 on the east
+proc gate_straps {x1 x2 centres} {
+    set first [lindex $centres 0]
+    set last [lindex $centres end]
+    rect m1 $x1 [expr {$first - 3.0}] $x2 [expr {$first - 2.66}]
+    foreach a [lrange $centres 0 end-1] b [lrange $centres 1 end] {
+        rect m1 $x1 [expr {$a + 2.66}] $x2 [expr {$b - 2.66}]
+    }
+    rect m1 $x1 [expr {$last + 2.66}] $x2 [expr {$last + 3.0}]
+}
+gate_straps [expr {$px - 6.6}] [expr {$px + 6.6}] [lrange $rows 0 3]
+rect m1 [expr {$px - 6.6}] 13.0 [expr {$px - 6.1}] 37.6
+rect m1 [expr {$px + 6.1}] 13.0 [expr {$px + 6.6}] 37.6
+gate_straps [expr {$px - 5.8}] [expr {$px + 6.6}] [lrange $rows 4 5]
+rect m1 [expr {$px + 6.1}] 38.2 [expr {$px + 6.6}] 50.4
+pin GATE m1 0 21.0 [expr {$px - 6.1}] 23.0
+
+ring 0.3 11.9 15.7 51.5
+ring_tie 2.0 51.08 14.0 51.42
+pin VSS m1 2.0 51.0 14.0 51.5
+
+# Bias row: Ma (A) and Mb (B) in common centroid, dummies (D) at the ends
+set bx 32.7
+set by 34.6
+set pattern DBBABBBBABBBBABBBBABBD
+device sky130_fd_pr__nfet_01v8 xmab $bx $by {w 5 l 0.15 nf 22 guard 0 doverlap 0}
+set bands {VSS -2.35 -1.5 NR -1.05 -0.2 NB 0.25 1.1 NA 1.55 2.35}
+set nets {A {NA VSS} B {NB NR} D {VSS VSS}}
+proc band {net} {
+    global bands by
+    foreach {name y1 y2} $bands {
+        if {$name eq $net} { return [list [expr {$by + $y1}] [expr {$by + $y2}]] }
+    }
+}
+for {set j 0} {$j < 22} {incr j} {
+    set x [expr {$bx + ($j - 10.5) * 1.05}]
+    lassign [dict get $nets [string index $pattern $j]] drain source
+    set left [expr {$j % 2 ? $drain : $source}]
+    set right [expr {$j % 2 ? $source : $drain}]
+    column_via [expr {$x - 0.22}] {*}[band $left]
+    column_via [expr {$x + 0.22}] {*}[band $right]
+}
+foreach {net y1 y2} $bands {
+    rect m2 [expr {$bx - 11.45}] [expr {$by + $y1 - 0.1}] [expr {$bx + 11.45}] [expr {$by + $y2 + 0.1}]
+}
+
+# Bias row gates on VG; the end dummies tie their gates to their own drains
+set x0 [expr {$bx - 11.025}]
+set x21 [expr {$bx + 11.025}]
+rect m1 [expr {$x0 + 2.1 - 0.145}] [expr {$by - 3.1}] [expr {$x21 + 0.6}] [expr {$by - 2.66}]
+rect m1 20.2 [expr {$by + 2.66}] [expr {$x21 - 2.1 + 0.145}] [expr {$by + 3.1}]
+rect m1 [expr {$x0 - 0.335}] [expr {$by - 2.89}] [expr {$x0 + 0.335}] [expr {$by - 2.4}]
+rect m1 [expr {$x21 - 0.335}] [expr {$by + 2.4}] [expr {$x21 + 0.335}] [expr {$by + 2.89}]
+rect m3 [expr {$bx - 0.25}] [expr {$by - 3.1}] [expr {$bx + 0.25}] [expr {$by + 3.1}]
+stack $bx [expr {$by - 2.93}] 1 3
+stack $bx [expr {$by + 2.93}] 1 3
+
+# Cascode replicas Ma2 (VG over NA) and Mb2 (PG over NB), gates on VCAS
+foreach {name x drain source} {xma2 29.7 VG NA xmb2 35.7 PG NB} {
+    set cy 41.2
+    device sky130_fd_pr__nfet_01v8 $name $x $cy {w 5 l 0.15 nf 2 guard 0}
+    foreach dx {-0.48 0.48} { column_via [expr {$x + $dx}] [expr {$cy - 2.35}] [expr {$cy - 0.25}] }
+    column_via $x [expr {$cy + 0.25}] [expr {$cy + 2.35}]
+    rect m1 [expr {$x - 1.1}] [expr {$cy - 2.89}] [expr {$x - 0.85}] [expr {$cy + 2.89}]
+    rect m1 [expr {$x - 1.1}] [expr {$cy - 2.89}] [expr {$x - 0.095}] [expr {$cy - 2.66}]
+    rect m1 [expr {$x - 1.1}] [expr {$cy + 2.66}] [expr {$x + 0.385}] 44.8
+    stack [expr {$x - 0.6}] 44.55 1 2
+}
+rect m2 27.6 38.75 30.45 41.05
+rect m2 20.2 41.35 30.3 43.65
+rect m2 33.6 38.75 36.45 41.05
+rect m2 35.1 41.35 37.6 43.65
+
+# NA and NB up from the row, NR down to Rset
+stack 27.9 36.55 2 3
+rect m3 27.65 36.3 28.15 40.1
+stack 27.9 39.85 2 3
+stack 33.9 35.27 2 3
+rect m3 33.65 35.0 34.15 40.1
+stack 33.9 39.85 2 3
+device sky130_fd_pr__res_high_po_5p73 xrset 27.7 25.5 {l 5.5 guard 0}
+stack 27.9 29.25 1 3
+rect m3 27.65 29.0 28.15 34.2
+stack 27.9 33.95 2 3
+rect m1 26.0 18.9 29.4 21.0
+ring_tie 26.0 18.92 29.4 19.18
+
+# Mc, the VCAS diode
+set x 39.7
+set cy 41.2
+device sky130_fd_pr__nfet_01v8 xmc $x $cy {w 1.5 l 0.5 nf 1 guard 0}
+rect m1 [expr {$x - 0.51}] [expr {$cy + 0.6}] [expr {$x - 0.28}] [expr {$cy + 1.14}]
+rect m1 [expr {$x - 0.51}] [expr {$cy + 0.91}] [expr {$x + 0.23}] [expr {$cy + 1.14}]
+column_via [expr {$x - 0.395}] [expr {$cy - 0.7}] [expr {$cy - 0.2}]
+column_via [expr {$x + 0.395}] [expr {$cy + 0.2}] [expr {$cy + 0.68}]
+rect m2 [expr {$x - 0.6}] [expr {$cy - 0.8}] 41.95 [expr {$cy - 0.1}]
+rect m2 [expr {$x + 0.2}] [expr {$cy + 0.1}] 46.0 [expr {$cy + 0.78}]
+ring_via 45.5 [expr {$cy + 0.1}] 46.0 [expr {$cy + 0.78}]
+stack 41.7 [expr {$cy - 0.45}] 2 3
+
+# Rfeed beside M1, GATE end next to the gate strap
+device sky130_fd_pr__res_high_po_0p35 xrfeed 17.3 24.0 {l 9.07 guard 0}
+rect m1 [expr {$px + 6.1}] 18.0 17.425 19.0
+stack 17.3 29.5 1 3
+rect m3 17.05 29.25 20.85 29.75
+
+# VG, PG, VCAS and VDD verticals through the bias
+rect m3 20.35 8.0 20.85 54.9
+rect m3 37.05 8.0 37.55 52.4
+rect m3 41.45 8.0 41.95 57.4
+rect m3 44.55 8.0 45.05 50.0
+stack 20.6 [expr {$by + 2.93}] 1 3
+stack 20.6 42.5 2 3
+stack 37.3 42.5 2 3
+rect m2 19.4 [expr {$by - 2.45}] 21.25 [expr {$by - 1.4}]
+ring_via 19.4 [expr {$by - 2.45}] 19.9 [expr {$by - 1.4}]
+
+# VCAS across to the M2 gates and over to Ccas
+rect m2 [expr {$px + 6.35}] 44.3 41.95 44.8
+stack [expr {$px + 6.6}] 44.55 1 2
+stack 41.7 44.55 2 3
+rect m2 41.45 42.8 47.75 43.3
+stack 41.7 43.05 2 3
+stack 47.5 43.05 2 4
+
+ring 19.4 18.8 46.0 45.7
+ring_via 45.5 19.3 46.0 20.3
+rect m2 45.5 19.55 48.15 20.05
+stack 47.9 19.8 2 3
+rect m3 47.65 19.55 49.2 20.05
+
+# Ccas, four MIM units with their plates joined
+set cx 72.0
+set cy 23.0
+device sky130_fd_pr__cap_mim_m3_1 xccas $cx $cy {w 20.5 l 20.5 nx 2 ny 2}
+rect m3 [expr {$cx - 22.96}] [expr {$cy - 21.5}] [expr {$cx + 22.96}] [expr {$cy + 21.5}]
+# Top plates joined above the array, clear of the bottom plate's m4 straps
+rect m4 [expr {$cx - 12.77}] [expr {$cy + 22.4}] [expr {$cx + 11.31}] [expr {$cy + 23.0}]
+rect m4 [expr {$cx - 12.77}] [expr {$cy + 21.9}] [expr {$cx - 12.25}] [expr {$cy + 22.4}]
+rect m4 [expr {$cx + 10.79}] [expr {$cy + 21.9}] [expr {$cx + 11.31}] [expr {$cy + 22.4}]
+rect m4 47.25 42.8 [expr {$cx - 22.4}] 43.3
+
+# PMOS row: M5, M3 and M4 in drain-sharing pairs, dummies at both ends
+set cxp 48.5
+set cyp 52.5
+set pairs 55343434344343434355
+device sky130_fd_pr__pfet_01v8_lvt xmp $cxp $cyp {w 10 l 1 nf 42 guard 1}
+set pbands {VDD -4.85 -2.7 PG -2.3 -0.25 VG 0.25 2.3 VCAS 2.7 4.85}
+proc pband {net} {
+    global pbands cyp
+    foreach {name y1 y2} $pbands {
+        if {$name eq $net} { return [list [expr {$cyp + $y1}] [expr {$cyp + $y2}]] }
+    }
+}
+for {set k 0} {$k <= 42} {incr k} {
+    set net VDD
+    if {$k % 2 == 0 && $k > 0 && $k < 42} {
+        set net [dict get {5 VCAS 3 PG 4 VG} [string index $pairs [expr {$k / 2 - 1}]]]
+    }
+    column_via [expr {$cxp + ($k - 21) * 1.29}] {*}[pband $net]
+}
+foreach {net x1 x2} {VDD 20.2 80.5 PG 21.2 76.0 VG 20.2 76.0 VCAS 21.2 76.0} {
+    lassign [pband $net] y1 y2
+    rect m2 $x1 [expr {$y1 - 0.1}] $x2 [expr {$y2 + 0.1}]
+}
+set f1 [expr {$cxp - 19.5 * 1.29}]
+set f40 [expr {$cxp + 19.5 * 1.29}]
+rect m1 [expr {$f1 - 0.48}] [expr {$cyp - 5.6}] [expr {$f40 + 0.48}] [expr {$cyp - 5.205}]
+rect m1 [expr {$f1 - 0.48}] [expr {$cyp + 5.205}] [expr {$f40 + 0.48}] [expr {$cyp + 5.6}]
+foreach {c0 a b} [list [expr {$cxp - 27.09}] -0.115 0.6 [expr {$cxp + 27.09}] -0.6 0.115] {
+    rect m1 [expr {$c0 + $a}] [expr {$cyp + 4.8}] [expr {$c0 + $b}] [expr {$cyp + 5.435}]
+    rect m1 [expr {$c0 + $a}] [expr {$cyp - 5.435}] [expr {$c0 + $b}] [expr {$cyp - 4.8}]
+}
+stack 37.3 [expr {$cyp - 5.4}] 1 3
+stack 37.3 [expr {$cyp - 1.3}] 2 3
+stack 60.0 [expr {$cyp + 5.4}] 1 3
+rect m3 59.75 [expr {$cyp - 1.3}] 60.25 [expr {$cyp + 5.4}]
+stack 60.0 [expr {$cyp - 1.3}] 2 3
+stack 20.6 [expr {$cyp + 1.25}] 2 3
+stack 44.8 [expr {$cyp - 3.8}] 2 3
+stack 41.7 [expr {$cyp + 3.8}] 2 3
+
+# Ms and its dummy in their own well beside the row
+set xs [expr {$cxp + 30.35}]
+device sky130_fd_pr__pfet_01v8_lvt xms $xs $cyp {w 10 l 1 nf 2 guard 1}
+rect nwell [expr {$cxp + 27.8}] [expr {$cyp - 6.095}] [expr {$xs - 2.0}] [expr {$cyp + 6.095}]
+foreach dx {0 1.29} { column_via [expr {$xs + $dx}] {*}[pband VDD] }
+column_via [expr {$xs - 1.29}] {*}[pband VCAS]
+rect m1 [expr {$xs + 0.75}] [expr {$cyp + 4.8}] [expr {$xs + 1.405}] [expr {$cyp + 5.435}]
+rect m1 [expr {$xs + 0.75}] [expr {$cyp - 5.435}] [expr {$xs + 1.405}] [expr {$cyp - 4.8}]
+rect m1 [expr {$xs - 1.05}] [expr {$cyp + 5.205}] [expr {$xs - 0.25}] [expr {$cyp + 5.6}]
+stack [expr {$xs - 0.65}] [expr {$cyp + 5.4}] 1 2
+rect m2 59.75 [expr {$cyp + 5.15}] [expr {$xs - 0.4}] [expr {$cyp + 5.65}]
+lassign [pband VCAS] y1 y2
+rect m2 [expr {$xs - 1.5}] [expr {$y1 - 0.1}] 82.2 [expr {$y2 + 0.1}]
+well_tie [expr {$cxp + 27.66}] {*}[pband VDD]
+well_tie [expr {$xs - 1.86}] {*}[pband VDD]
+pin VDD m2 79.0 [expr {$cyp - 4.95}] 80.5 [expr {$cyp - 2.6}]
+
+# Check and write
+select top cell
+drc euclidean on
+drc style drc(full)
+drc check
+drc catchup
+set errors [drc list count total]
+puts "lna_core: $errors Magic DRC errors"
+if {[info exists ::env(LAYOUT_WHY)]} {
+    foreach {why boxes} [drc listall why] { puts "$why: [llength $boxes] at [lrange $boxes 0 2]" }
+}
+gds write build/layout/lna_core.gds
+puts "lna_core: wrote build/layout/lna_core.gds"
+quit -noprompt
