@@ -99,7 +99,7 @@ foreach {net y1 y2} $plates {
     rect m2 [expr {$px - 5.95}] $y1 [expr {$px + 5.95}] $y2
 }
 set stripes {-5.0 SOURCE -3.75 MID -2.5 DRAIN -1.25 SOURCE 0 MID 1.25 DRAIN 2.5 SOURCE 3.75 MID 5.0 DRAIN}
-set reach {SOURCE {0 37.05} MID {16.15 49.85} DRAIN {41.35 53.5}}
+set reach {SOURCE {-4.0 37.05} MID {16.15 49.85} DRAIN {41.35 53.5}}
 foreach {dx net} $stripes {
     set x [expr {$px + $dx}]
     lassign [dict get $reach $net] y1 y2
@@ -108,7 +108,7 @@ foreach {dx net} $stripes {
         if {$plate eq $net} { v2 [expr {$x - 0.33}] [expr {$p1 + 0.1}] [expr {$x + 0.33}] [expr {$p2 - 0.1}] }
     }
 }
-pin SOURCE m3 [expr {$px - 5.4}] 0 [expr {$px + 5.4}] 1.5
+pin SOURCE m3 [expr {$px - 5.4}] -4.0 [expr {$px + 5.4}] -2.5
 pin DRAIN m3 [expr {$px - 5.4}] 52.0 [expr {$px + 5.4}] 53.5
 
 # Pair gates: M1 strapped on both sides, M2 on the east
@@ -212,16 +212,16 @@ ring_via 45.5 [expr {$cy + 0.1}] 46.0 [expr {$cy + 0.78}]
 stack 41.7 [expr {$cy - 0.45}] 2 3
 
 # Rfeed beside M1, GATE end next to the gate strap
-device sky130_fd_pr__res_high_po_0p35 xrfeed 17.3 24.0 {l 9.07 guard 0}
-rect m1 [expr {$px + 6.1}] 18.0 17.425 19.0
-stack 17.3 29.5 1 3
-rect m3 17.05 29.25 20.85 29.75
+device sky130_fd_pr__res_high_po_0p35 xrfeed 17.3 25.8 {l 9.07 guard 0}
+rect m1 [expr {$px + 6.1}] 19.7 17.425 20.5
+stack 17.3 31.3 1 3
+rect m3 17.05 31.05 20.85 31.55
 
 # VG, PG, VCAS and VDD verticals through the bias
-rect m3 20.35 8.0 20.85 54.9
-rect m3 37.05 8.0 37.55 52.4
-rect m3 41.45 8.0 41.95 57.4
-rect m3 44.55 8.0 45.05 50.0
+rect m3 20.35 3.1 20.85 54.9
+rect m3 37.05 2.1 37.55 52.4
+rect m3 41.45 40.5 41.95 57.4
+rect m3 44.55 -1.85 45.05 50.0
 stack 20.6 [expr {$by + 2.93}] 1 3
 stack 20.6 42.5 2 3
 stack 37.3 42.5 2 3
@@ -310,17 +310,126 @@ well_tie [expr {$cxp + 27.66}] {*}[pband VDD]
 well_tie [expr {$xs - 1.86}] {*}[pband VDD]
 pin VDD m2 79.0 [expr {$cyp - 4.95}] 80.5 [expr {$cyp - 2.6}]
 
-# Check and write
+# Start-up and enable strip along the south edge
+ring 15.2 -4.0 47.0 18.3
+
+# Signals between the rows run on m2 buses, reached by m1 drops from the devices
+set buses {
+    VSS 0.75  NS 1.32  KICK 1.82  PG 2.32  ENB 2.82  VG 3.32
+    SNS 7.5  KICKG 7.96  EN 8.42  ENBG 8.88
+    VDD 13.8  KICKP 14.26  ENBP 14.72  PGP 15.18
+}
+foreach {net x1 x2} {
+    NS 25.2 29.4  KICK 23.05 24.45  PG 26.5 37.55  ENB 32.05 33.65  VG 20.35 35.4
+    SNS 22.8 82.2  KICKG 24.0 26.2  EN 28.8 42.3  ENBG 33.15 35.2
+    VDD 22.6 45.05  KICKP 23.05 24.45  ENBP 32.05 33.65  PGP 37.05 40.4
+} {
+    set y [dict get $buses $net]
+    rect m2 $x1 [expr {$y - 0.16}] $x2 [expr {$y + 0.16}]
+}
+rect m2 15.2 0.5 35.0 1.0
+ring_via 15.2 0.5 15.7 1.0
+
+# m1 drop from y0 to the bus, with its via
+proc drop {x y0 net} {
+    set y [dict get $::buses $net]
+    rect m1 [expr {$x - 0.115}] [expr {min($y0, $y)}] [expr {$x + 0.115}] [expr {max($y0, $y)}]
+    rect m1 [expr {$x - 0.13}] [expr {$y - 0.19}] [expr {$x + 0.13}] [expr {$y + 0.19}]
+    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+}
+proc v2at {x net} {
+    set y [dict get $::buses $net]
+    rect m2 [expr {$x - 0.25}] [expr {$y - 0.16}] [expr {$x + 0.25}] [expr {$y + 0.16}]
+    rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+}
+
+# NMOS gates up, sources and drains down; PMOS the other way round
+set yn 5.6
+set yp 11.4
+foreach {name x w l source drain gate} {
+    xmin_s 23.0 0.42 0.15 VSS KICK SNS
+    xmst 26.0 0.42 1 NS PG KICKG
+    xmen 29.0 0.42 0.15 VSS NS EN
+    xmin_e 32.0 1 0.15 VSS ENB EN
+    xmvg 35.0 2 0.15 VSS VG ENBG
+} {
+    device sky130_fd_pr__nfet_01v8 $name $x $yn [list w $w l $l nf 1 guard 0 botc 0]
+    set dx [expr {$l == 1 ? 0.645 : 0.22}]
+    set bottom [expr {$yn - $w / 2.0 - 0.155}]
+    drop [expr {$x - $dx}] [expr {$bottom + 0.1}] $source
+    drop [expr {$x + $dx}] [expr {$bottom + 0.1}] $drain
+    drop $x [expr {$yn + $w / 2.0 + 0.2}] $gate
+}
+foreach {name x w source drain gate} {
+    xmip_s 23.0 1 VDD KICKP SNS
+    xmip_e 32.0 2 VDD ENBP EN
+    xmpg 40.0 2 VDD PGP EN
+} {
+    device sky130_fd_pr__pfet_01v8 $name $x $yp [list w $w l 0.15 nf 1 guard 1 topc 0 botc 1]
+    set top [expr {$yp + $w / 2.0 + 0.18}]
+    drop [expr {$x - 0.22}] [expr {$top - 0.1}] $source
+    drop [expr {$x + 0.22}] [expr {$top - 0.1}] $drain
+    drop $x [expr {$yp - $w / 2.0 - 0.2}] $gate
+    # well tie where the source drop crosses the guard ring
+    set ring [expr {$yp + $w / 2.0 + 0.57}]
+    rect mcon [expr {$x - 0.305}] $ring [expr {$x - 0.135}] [expr {$ring + 0.17}]
+}
+
+# Vertical links between the buses
+foreach {x nets} {24.2 {KICK KICKG KICKP} 33.4 {ENB ENBG ENBP} 20.6 {VG} 37.3 {PG PGP} 44.8 {VDD}} {
+    foreach net $nets { v2at $x $net }
+}
+rect m3 23.95 1.6 24.45 14.48
+rect m3 33.15 2.6 33.65 14.94
+
+# Weak pull-down: four 0.42/8 devices in series in two rows, gates on VDD
+set xs2 30.29
+device sky130_fd_pr__nfet_01v8 xmpda $xs2 -0.6 {w 0.42 l 8 nf 2 guard 0}
+device sky130_fd_pr__nfet_01v8 xmpdb $xs2 -2.6 {w 0.42 l 8 nf 2 guard 0}
+rect m1 [expr {$xs2 - 8.125}] -2.23 [expr {$xs2 + 8.125}] -0.97
+set c0 [expr {$xs2 - 8.29}]
+set c2 [expr {$xs2 + 8.29}]
+column_via $c0 -0.73 -0.47
+column_via $c0 -2.73 -2.47
+rect m2 [expr {$c0 - 0.2}] -2.83 [expr {$c0 + 0.2}] -0.37
+column_via $c2 -0.73 -0.47
+rect m2 [expr {$c2 - 0.2}] -0.83 39.45 -0.37
+stack 39.2 -0.6 2 3
+rect m3 38.95 -0.6 39.45 7.7
+v2at 39.2 SNS
+v1 37.77 -1.73 38.03 -1.47
+rect m2 37.7 -1.85 45.05 -1.35
+stack 44.8 -1.6 2 3
+rect m1 [expr {$c2 - 0.115}] -2.81 [expr {$c2 + 0.6}] -2.39
+rect m1 [expr {$c2 + 0.37}] -3.9 [expr {$c2 + 0.6}] -2.39
+ring_tie [expr {$c2 + 0.4}] -3.88 [expr {$c2 + 0.57}] -3.62
+
+# SNS from Ms down over Ccas
+rect m2 81.7 7.34 82.2 57.45
+
+# EN in from the south edge
+rect m3 41.8 -4.0 42.3 8.65
+v2at 42.05 EN
+pin EN m3 41.8 -4.0 42.3 -3.2
+
+# Probed nets
+pin VG m3 20.35 10.0 20.85 11.0
+pin KICK m3 23.95 4.0 24.45 5.0
+pin PG m3 37.05 46.0 37.55 47.0
+pin VCAS m3 41.45 46.0 41.95 47.0
+
+# Write, then check
+# The full DRC style switches the CIF output style, and a GDS written after it
+# loses the resistor implant (RPM), so the GDS is written first.
 select top cell
+gds write build/layout/lna_core.gds
+puts "lna_core: wrote build/layout/lna_core.gds"
 drc euclidean on
 drc style drc(full)
 drc check
 drc catchup
-set errors [drc list count total]
-puts "lna_core: $errors Magic DRC errors"
+puts "lna_core: [drc list count total] Magic DRC errors"
 if {[info exists ::env(LAYOUT_WHY)]} {
     foreach {why boxes} [drc listall why] { puts "$why: [llength $boxes] at [lrange $boxes 0 2]" }
 }
-gds write build/layout/lna_core.gds
-puts "lna_core: wrote build/layout/lna_core.gds"
 quit -noprompt
