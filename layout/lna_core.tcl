@@ -312,6 +312,7 @@ pin VDD m2 79.0 [expr {$cyp - 4.95}] 80.5 [expr {$cyp - 2.6}]
 
 # Start-up and enable strip along the south edge
 ring 15.2 -4.0 47.0 18.3
+foreach x {22.0 43.0} { rect li $x 18.0 [expr {$x + 1.0}] 19.1 }
 
 # Signals between the rows run on m2 buses, reached by m1 drops from the devices
 set buses {
