@@ -90,10 +90,10 @@ foreach cy $rows i {0 1 2 3 4 5} {
     }
 }
 
-# Pair straps: sources and drains of facing half rows share one plate
+# Pair plates, one for each half row, kept off the gate straps to spare GATE
 set plates {
-    SOURCE 13.55 15.85  MID 16.15 22.05  SOURCE 22.35 28.25  MID 28.55 34.45  SOURCE 34.75 37.05
-    MID 38.75 41.05  DRAIN 41.35 47.25  MID 47.55 49.85
+    SOURCE 13.55 15.85  MID 16.15 18.45  MID 19.75 22.05  SOURCE 22.35 24.65  SOURCE 25.95 28.25  MID 28.55 30.85  MID 32.15 34.45  SOURCE 34.75 37.05
+    MID 38.75 41.05  DRAIN 41.35 43.65  DRAIN 44.95 47.25  MID 47.55 49.85
 }
 foreach {net y1 y2} $plates {
     rect m2 [expr {$px - 5.95}] $y1 [expr {$px + 5.95}] $y2
