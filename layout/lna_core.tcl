@@ -294,20 +294,30 @@ stack 44.8 [expr {$cyp - 3.8}] 2 3
 stack 41.7 [expr {$cyp + 3.8}] 2 3
 
 # Ms and its dummy in their own well beside the row
+# Every Ms connection is taken at mid height or from the gate pad, so that the
+# width can change without moving the wiring.
+set ms_width 10
+set half [expr {$ms_width / 2.0}]
 set xs [expr {$cxp + 30.35}]
-device sky130_fd_pr__pfet_01v8_lvt xms $xs $cyp {w 10 l 1 nf 2 guard 1}
+device sky130_fd_pr__pfet_01v8_lvt xms $xs $cyp [list w $ms_width l 1 nf 2 guard 1]
 rect nwell [expr {$cxp + 27.8}] [expr {$cyp - 6.095}] [expr {$xs - 2.0}] [expr {$cyp + 6.095}]
-foreach dx {0 1.29} { column_via [expr {$xs + $dx}] {*}[pband VDD] }
-column_via [expr {$xs - 1.29}] {*}[pband VCAS]
-rect m1 [expr {$xs + 0.75}] [expr {$cyp + 4.8}] [expr {$xs + 1.405}] [expr {$cyp + 5.435}]
-rect m1 [expr {$xs + 0.75}] [expr {$cyp - 5.435}] [expr {$xs + 1.405}] [expr {$cyp - 4.8}]
-rect m1 [expr {$xs - 1.05}] [expr {$cyp + 5.205}] [expr {$xs - 0.25}] [expr {$cyp + 5.6}]
+foreach dx {-1.29 0 1.29} { column_via [expr {$xs + $dx}] [expr {$cyp - 0.2}] [expr {$cyp + 0.2}] }
+foreach dx {0 1.29} {
+    rect m2 [expr {$xs + $dx - 0.2}] [expr {$cyp - 4.95}] [expr {$xs + $dx + 0.2}] [expr {$cyp + 0.3}]
+}
+rect m2 [expr {$xs - 1.49}] [expr {$cyp - 0.3}] [expr {$xs - 1.09}] [expr {$cyp + 4.95}]
+rect m2 [expr {$xs - 1.49}] [expr {$cyp + 2.6}] 82.2 [expr {$cyp + 4.95}]
+foreach sign {1 -1} {
+    set y1 [expr {$cyp + $sign * ($half - 0.2)}]
+    set y2 [expr {$cyp + $sign * ($half + 0.435)}]
+    rect m1 [expr {$xs + 0.75}] [expr {min($y1, $y2)}] [expr {$xs + 1.405}] [expr {max($y1, $y2)}]
+}
+rect m1 [expr {$xs - 1.05}] [expr {$cyp + $half + 0.205}] [expr {$xs - 0.25}] [expr {$cyp + 5.6}]
 stack [expr {$xs - 0.65}] [expr {$cyp + 5.4}] 1 2
 rect m2 59.75 [expr {$cyp + 5.15}] [expr {$xs - 0.4}] [expr {$cyp + 5.65}]
-lassign [pband VCAS] y1 y2
-rect m2 [expr {$xs - 1.5}] [expr {$y1 - 0.1}] 82.2 [expr {$y2 + 0.1}]
 well_tie [expr {$cxp + 27.66}] {*}[pband VDD]
-well_tie [expr {$xs - 1.86}] {*}[pband VDD]
+well_tie [expr {$xs - 1.86}] [expr {$cyp - 0.5}] [expr {$cyp + 0.5}]
+rect m2 [expr {$xs - 2.06}] [expr {$cyp - 4.95}] [expr {$xs - 1.66}] [expr {$cyp + 0.6}]
 pin VDD m2 79.0 [expr {$cyp - 4.95}] 80.5 [expr {$cyp - 2.6}]
 
 # Start-up and enable strip along the south edge
