@@ -308,9 +308,8 @@ foreach dx {0 1.29} {
 rect m2 [expr {$xs - 1.49}] [expr {$cyp - 0.3}] [expr {$xs - 1.09}] [expr {$cyp + 4.95}]
 rect m2 [expr {$xs - 1.49}] [expr {$cyp + 2.6}] 82.2 [expr {$cyp + 4.95}]
 foreach sign {1 -1} {
-    set y1 [expr {$cyp + $sign * ($half - 0.2)}]
     set y2 [expr {$cyp + $sign * ($half + 0.435)}]
-    rect m1 [expr {$xs + 0.75}] [expr {min($y1, $y2)}] [expr {$xs + 1.405}] [expr {max($y1, $y2)}]
+    rect m1 [expr {$xs + 0.75}] [expr {min($cyp, $y2)}] [expr {$xs + 1.405}] [expr {max($cyp, $y2)}]
 }
 rect m1 [expr {$xs - 1.05}] [expr {$cyp + $half + 0.205}] [expr {$xs - 0.25}] [expr {$cyp + 5.6}]
 stack [expr {$xs - 0.65}] [expr {$cyp + 5.4}] 1 2
