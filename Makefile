@@ -3,6 +3,7 @@
 PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 PYTHON ?= build/venv/bin/python
+PYTHON_EXE ?= python3
 CONFIG := signoff/sugarmatch.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
@@ -47,6 +48,10 @@ build/layout/lna_core.gds: layout/lna_core.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/layout/lna_core.log 2>&1
 	@grep '^lna_core:' build/layout/lna_core.log
 	@test -s $@
+
+# plot of the drawn core for the documents
+layout-plot: build/layout/lna_core.gds
+	$(PYTHON_EXE) doc/plots/lna_core_layout.py $< doc/plots/lna_core_layout.png
 
 # one bench at tt while designing
 $(BENCHES:%=sim-%): sim-%: netlist
