@@ -77,15 +77,31 @@ proc well_tie {x y1 y2} {
 # Pair: M1 in four rows, M2 in two
 set px 8.0
 set rows {16.0 22.2 28.4 34.6 41.2 47.4}
+# M2's contact columns reach m1 at one end only: the drains at the top, the
+# sources at the bottom. m1 along the whole finger couples MID to DRAIN past
+# the cascode (about 55 fF), which takes Rollett K below 1 at 10 GHz.
+proc end_contact {x y1 y2} {
+    rect mcon [expr {$x - 0.085}] [expr {$y1 + 0.07}] [expr {$x + 0.085}] [expr {$y2 - 0.07}]
+    rect m1 [expr {$x - 0.13}] $y1 [expr {$x + 0.13}] $y2
+    rect via1 [expr {$x - 0.13}] [expr {$y1 + 0.06}] [expr {$x + 0.13}] [expr {$y2 - 0.06}]
+}
 foreach cy $rows i {0 1 2 3 4 5} {
-    set name [expr {$i < 4 ? "xm1_$i" : "xm2_$i"}]
-    device sky130_fd_pr__nfet_01v8 $name $px $cy {w 5 l 0.15 nf 24 guard 0}
+    if {$i < 4} {
+        device sky130_fd_pr__nfet_01v8 xm1_$i $px $cy {w 5 l 0.15 nf 24 guard 0}
+    } else {
+        device sky130_fd_pr__nfet_01v8 xm2_$i $px $cy {w 5 l 0.15 nf 24 guard 0 viasrc 0 viadrn 0}
+    }
     for {set k 0} {$k <= 24} {incr k} {
         set x [expr {$px + ($k - 12) * 0.48}]
-        if {($k % 2 == 0) == ($i % 2 == 0)} {
+        set low [expr {($k % 2 == 0) == ($i % 2 == 0)}]
+        if {$i < 4 && $low} {
             column_via $x [expr {$cy - 2.35}] [expr {$cy - 0.25}]
-        } else {
+        } elseif {$i < 4} {
             column_via $x [expr {$cy + 0.25}] [expr {$cy + 2.35}]
+        } elseif {($k % 2 == 0) == ($i == 4)} {
+            end_contact $x [expr {$cy - 2.45}] [expr {$cy - 1.45}]
+        } else {
+            end_contact $x [expr {$cy + 1.45}] [expr {$cy + 2.45}]
         }
     }
 }
@@ -93,21 +109,28 @@ foreach cy $rows i {0 1 2 3 4 5} {
 # Pair plates, one for each half row, kept off the gate straps to spare GATE
 set plates {
     SOURCE 13.55 15.85  MID 16.15 18.45  MID 19.75 22.05  SOURCE 22.35 24.65  SOURCE 25.95 28.25  MID 28.55 30.85  MID 32.15 34.45  SOURCE 34.75 37.05
-    MID 38.75 41.05  DRAIN 41.35 43.65  DRAIN 44.95 47.25  MID 47.55 49.85
+    MID 38.65 39.85  DRAIN 42.55 46.05  MID 48.75 49.95
 }
 foreach {net y1 y2} $plates {
     rect m2 [expr {$px - 5.95}] $y1 [expr {$px + 5.95}] $y2
 }
 set stripes {-5.0 SOURCE -3.75 MID -2.5 DRAIN -1.25 SOURCE 0 MID 1.25 DRAIN 2.5 SOURCE 3.75 MID 5.0 DRAIN}
-set reach {SOURCE {-4.0 37.05} MID {16.15 49.85} DRAIN {41.35 53.5}}
+set reach {SOURCE {-4.0 37.05} MID {16.15 39.85} DRAIN {42.55 53.5}}
 foreach {dx net} $stripes {
     set x [expr {$px + $dx}]
     lassign [dict get $reach $net] y1 y2
     rect m3 [expr {$x - 0.4}] $y1 [expr {$x + 0.4}] $y2
     foreach {plate p1 p2} $plates {
-        if {$plate eq $net} { v2 [expr {$x - 0.33}] [expr {$p1 + 0.1}] [expr {$x + 0.33}] [expr {$p2 - 0.1}] }
+        if {$plate eq $net && $p2 <= $y2} {
+            v2 [expr {$x - 0.33}] [expr {$p1 + 0.1}] [expr {$x + 0.33}] [expr {$p2 - 0.1}]
+        }
     }
 }
+
+# MID reaches the top M2 half row round the west end, clear of DRAIN
+rect m2 [expr {$px - 6.9}] 38.65 [expr {$px - 6.5}] 49.95
+rect m2 [expr {$px - 6.9}] 38.65 [expr {$px - 5.95}] 39.85
+rect m2 [expr {$px - 6.9}] 48.75 [expr {$px - 5.95}] 49.95
 pin SOURCE m3 [expr {$px - 5.4}] -4.0 [expr {$px + 5.4}] -2.5
 pin DRAIN m3 [expr {$px - 5.4}] 52.0 [expr {$px + 5.4}] 53.5
 
