@@ -71,3 +71,34 @@ ngspice crash on a measure in sp
 
 ``meas sp NAME when VECTOR=VALUE`` after an ``sp`` analysis crashed ngspice 45
 with a segmentation fault. The sp bench uses ``find ... at=`` only.
+
+Rollett K below 1 on the first extracted core
+---------------------------------------------
+
+The first drawing of the core carried m1 along the whole of every contact
+column of M2, as the kit's generator draws it. Extraction put 55 fF between
+MID and DRAIN, which bypasses the cascode, and the sp bench at tt on the
+extracted core gave k_min = -0.33 at 10 GHz (4.05 on the schematic). With m1
+over the middle 30 % of each column the coupling was 35 fF and k_min 0.61.
+M2's columns now reach m1 at one end only (drains at the top, sources at the
+bottom), and the upper half row of MID is joined round the west end of the
+drain plate instead of under it. MID to DRAIN is 19.5 fF, and k_min is 1.64
+at tt and 1.34 at ff_cold (sp bench, extracted core). The price is the li
+along each finger, which carries M2's current to one end. Its resistance is
+not in the capacitance-only extraction.
+
+Resistors lost their implant in the written GDS
+-----------------------------------------------
+
+With the GDS written after ``drc style drc(full)``, Magic left out the
+resistor implant (RPM, 86/20), and extraction read Rset and Rfeed as
+res_generic_po, so LVS failed. The full DRC style switches the CIF output
+style. layout/lna_core.tcl writes the GDS first and runs the full DRC after.
+
+Ccas plates shorted by an m4 join
+---------------------------------
+
+The MIM generator brings each unit's bottom plate up to an m4 strap beside
+the top plate. A m4 bar across the middle of the 2 × 2 array, drawn to join
+the two columns of top plates, crossed that strap and shorted VCAS to VSS.
+The top plates are now joined above the array, clear of the straps.

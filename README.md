@@ -70,7 +70,9 @@ make test     # Tcl tests, the scikit-rf cross-check, and signoff run
 ```
 
 `make netlist` writes the netlists of the xschem leaves into build/netlist,
-and `make sim-BENCH` runs one bench at tt. The CI script .ci/run installs
+and `make sim-BENCH` runs one bench at tt. `make layout` draws the core with
+Magic from layout/lna_core.tcl into build/layout/lna_core.gds, and
+`make layout-plot` redraws doc/plots/lna_core_layout.png from it. The CI script .ci/run installs
 what it needs and runs `make test`.
 
 ## Tools
