@@ -3,7 +3,7 @@
 snap internal
 load lna_core -force
 
-# Units and painting
+# Paint and label in um
 proc u {x} { expr {round($x * 200)} }
 proc rect {layer x1 y1 x2 y2} {
     box values [u $x1] [u $y1] [u $x2] [u $y2]
@@ -24,11 +24,11 @@ proc device {gen name cx cy params} {
     select clear
 }
 
-# Via stacks
+# Paint single vias
 proc v1 {x1 y1 x2 y2} { rect via1 $x1 $y1 $x2 $y2 }
 proc v2 {x1 y1 x2 y2} { rect via2 $x1 $y1 $x2 $y2 }
 
-# Stacked vias centred on (x, y) from metal a to metal b
+# Stack vias centred on (x, y) from metal a to metal b
 proc stack {x y a b} {
     set cuts {1 via1 2 via2 3 via3}
     for {set m $a} {$m <= $b} {incr m} {
@@ -38,12 +38,14 @@ proc stack {x y a b} {
         rect [dict get $cuts $m] [expr {$x - 0.17}] [expr {$y - 0.17}] [expr {$x + 0.17}] [expr {$y + 0.17}]
     }
 }
+
+# Via a contact column to m2
 proc column_via {x y1 y2} {
     rect m1 [expr {$x - 0.13}] [expr {$y1 - 0.06}] [expr {$x + 0.13}] [expr {$y2 + 0.06}]
     v1 [expr {$x - 0.13}] $y1 [expr {$x + 0.13}] $y2
 }
 
-# Substrate ring, tap and li only so that m1 can cross it
+# Draw a substrate ring in tap and li only, so that m1 can cross it
 proc ring {x1 y1 x2 y2} {
     set w 0.5
     foreach {a b c d} [list $x1 $y1 $x2 [expr {$y1 + $w}] $x1 [expr {$y2 - $w}] $x2 $y2 \
@@ -53,12 +55,14 @@ proc ring {x1 y1 x2 y2} {
         rect psc [expr {$a + 0.12}] [expr {$b + 0.12}] [expr {$c - 0.12}] [expr {$d - 0.12}]
     }
 }
+
+# Tie a ring to m1
 proc ring_tie {x1 y1 x2 y2} {
     rect m1 [expr {$x1 - 0.06}] [expr {$y1 - 0.06}] [expr {$x2 + 0.06}] [expr {$y2 + 0.06}]
     rect mcon $x1 $y1 $x2 $y2
 }
 
-# Ring section of 0.5 um taken up to m2
+# Take a 0.5 um ring section up to m2
 proc ring_via {x1 y1 x2 y2} {
     rect m1 $x1 $y1 $x2 $y2
     rect m2 $x1 $y1 $x2 $y2
@@ -66,7 +70,7 @@ proc ring_via {x1 y1 x2 y2} {
     rect via1 [expr {$x1 + 0.09}] [expr {$y1 + 0.09}] [expr {$x2 - 0.09}] [expr {$y2 - 0.09}]
 }
 
-# Well tap ring of a pfet generator (li 0.17 wide) taken up to m2
+# Take the well ring of a pfet generator (li 0.17 wide) up to m2
 proc well_tie {x y1 y2} {
     rect mcon [expr {$x - 0.085}] $y1 [expr {$x + 0.085}] $y2
     rect m1 [expr {$x - 0.2}] [expr {$y1 - 0.06}] [expr {$x + 0.2}] [expr {$y2 + 0.06}]
@@ -74,9 +78,10 @@ proc well_tie {x y1 y2} {
     rect m2 [expr {$x - 0.2}] [expr {$y1 - 0.1}] [expr {$x + 0.2}] [expr {$y2 + 0.1}]
 }
 
-# Pair: M1 in four rows, M2 in two
+# Place M1 in four rows and M2 in two
 set px 8.0
 set rows {16.0 22.2 28.4 34.6 41.2 47.4}
+
 # M2's contact columns reach m1 at one end only: the drains at the top, the
 # sources at the bottom. m1 along the whole finger couples MID to DRAIN past
 # the cascode (about 55 fF), which takes Rollett K below 1 at 10 GHz.
@@ -106,7 +111,7 @@ foreach cy $rows i {0 1 2 3 4 5} {
     }
 }
 
-# Pair plates, one for each half row, kept off the gate straps to spare GATE
+# Strap each half row on its own m2 plate, off the gate straps to spare GATE
 set plates {
     SOURCE 13.55 15.85  MID 16.15 18.45  MID 19.75 22.05  SOURCE 22.35 24.65  SOURCE 25.95 28.25  MID 28.55 30.85  MID 32.15 34.45  SOURCE 34.75 37.05
     MID 38.65 39.85  DRAIN 42.55 46.05  MID 48.75 49.95
@@ -114,6 +119,8 @@ set plates {
 foreach {net y1 y2} $plates {
     rect m2 [expr {$px - 5.95}] $y1 [expr {$px + 5.95}] $y2
 }
+
+# Join the plates of each net with m3 stripes
 set stripes {-5.0 SOURCE -3.75 MID -2.5 DRAIN -1.25 SOURCE 0 MID 1.25 DRAIN 2.5 SOURCE 3.75 MID 5.0 DRAIN}
 set reach {SOURCE {-4.0 37.05} MID {16.15 39.85} DRAIN {42.55 53.5}}
 foreach {dx net} $stripes {
@@ -127,14 +134,16 @@ foreach {dx net} $stripes {
     }
 }
 
-# MID reaches the top M2 half row round the west end, clear of DRAIN
+# Bring MID to the top M2 half row round the west end, clear of DRAIN
 rect m2 [expr {$px - 6.9}] 38.65 [expr {$px - 6.5}] 49.95
 rect m2 [expr {$px - 6.9}] 38.65 [expr {$px - 5.95}] 39.85
 rect m2 [expr {$px - 6.9}] 48.75 [expr {$px - 5.95}] 49.95
+
+# Label the RF pins
 pin SOURCE m3 [expr {$px - 5.4}] -4.0 [expr {$px + 5.4}] -2.5
 pin DRAIN m3 [expr {$px - 5.4}] 52.0 [expr {$px + 5.4}] 53.5
 
-# Pair gates: M1 strapped on both sides, M2 on the east
+# Strap the gates, M1's on both sides and M2's on the east
 proc gate_straps {x1 x2 centres} {
     set first [lindex $centres 0]
     set last [lindex $centres end]
@@ -151,11 +160,12 @@ gate_straps [expr {$px - 5.8}] [expr {$px + 6.6}] [lrange $rows 4 5]
 rect m1 [expr {$px + 6.1}] 38.2 [expr {$px + 6.6}] 50.4
 pin GATE m1 0 21.0 [expr {$px - 6.1}] 23.0
 
+# Ring the pair
 ring 0.3 11.9 15.7 51.5
 ring_tie 2.0 51.08 14.0 51.42
 pin VSS m1 2.0 51.0 14.0 51.5
 
-# Bias row: Ma (A) and Mb (B) in common centroid, dummies (D) at the ends
+# Place Ma (A) and Mb (B) in one common-centroid row, dummies (D) at the ends
 set bx 32.7
 set by 34.6
 set pattern DBBABBBBABBBBABBBBABBD
@@ -180,7 +190,7 @@ foreach {net y1 y2} $bands {
     rect m2 [expr {$bx - 11.45}] [expr {$by + $y1 - 0.1}] [expr {$bx + 11.45}] [expr {$by + $y2 + 0.1}]
 }
 
-# Bias row gates on VG; the end dummies tie their gates to their own drains
+# Tie the row's gates to VG and the end dummies' gates to their drains
 set x0 [expr {$bx - 11.025}]
 set x21 [expr {$bx + 11.025}]
 rect m1 [expr {$x0 + 2.1 - 0.145}] [expr {$by - 3.1}] [expr {$x21 + 0.6}] [expr {$by - 2.66}]
@@ -191,7 +201,7 @@ rect m3 [expr {$bx - 0.25}] [expr {$by - 3.1}] [expr {$bx + 0.25}] [expr {$by + 
 stack $bx [expr {$by - 2.93}] 1 3
 stack $bx [expr {$by + 2.93}] 1 3
 
-# Cascode replicas Ma2 (VG over NA) and Mb2 (PG over NB), gates on VCAS
+# Place the cascode replicas Ma2 (VG over NA) and Mb2 (PG over NB), gates on VCAS
 foreach {name x drain source} {xma2 29.7 VG NA xmb2 35.7 PG NB} {
     set cy 41.2
     device sky130_fd_pr__nfet_01v8 $name $x $cy {w 5 l 0.15 nf 2 guard 0}
@@ -207,7 +217,7 @@ rect m2 20.2 41.35 30.3 43.65
 rect m2 33.6 38.75 36.45 41.05
 rect m2 35.1 41.35 37.6 43.65
 
-# NA and NB up from the row, NR down to Rset
+# Take NA and NB up from the row and NR down to Rset
 stack 27.9 36.55 2 3
 rect m3 27.65 36.3 28.15 40.1
 stack 27.9 39.85 2 3
@@ -221,7 +231,7 @@ stack 27.9 33.95 2 3
 rect m1 26.0 18.9 29.4 21.0
 ring_tie 26.0 18.92 29.4 19.18
 
-# Mc, the VCAS diode
+# Place Mc, the VCAS diode
 set x 39.7
 set cy 41.2
 device sky130_fd_pr__nfet_01v8 xmc $x $cy {w 1.5 l 0.5 nf 1 guard 0}
@@ -234,13 +244,13 @@ rect m2 [expr {$x + 0.2}] [expr {$cy + 0.1}] 46.0 [expr {$cy + 0.78}]
 ring_via 45.5 [expr {$cy + 0.1}] 46.0 [expr {$cy + 0.78}]
 stack 41.7 [expr {$cy - 0.45}] 2 3
 
-# Rfeed beside M1, GATE end next to the gate strap
+# Place Rfeed beside M1 with its GATE end at the gate strap
 device sky130_fd_pr__res_high_po_0p35 xrfeed 17.3 25.8 {l 9.07 guard 0}
 rect m1 [expr {$px + 6.1}] 19.7 17.425 20.5
 stack 17.3 31.3 1 3
 rect m3 17.05 31.05 20.85 31.55
 
-# VG, PG, VCAS and VDD verticals through the bias
+# Run VG, PG, VCAS and VDD through the bias
 rect m3 20.35 3.1 20.85 54.9
 rect m3 37.05 2.1 37.55 52.4
 rect m3 41.45 40.5 41.95 57.4
@@ -251,7 +261,7 @@ stack 37.3 42.5 2 3
 rect m2 19.4 [expr {$by - 2.45}] 21.25 [expr {$by - 1.4}]
 ring_via 19.4 [expr {$by - 2.45}] 19.9 [expr {$by - 1.4}]
 
-# VCAS across to the M2 gates and over to Ccas
+# Carry VCAS across to the M2 gates and over to Ccas
 rect m2 [expr {$px + 6.35}] 44.3 41.95 44.8
 stack [expr {$px + 6.6}] 44.55 1 2
 stack 41.7 44.55 2 3
@@ -259,24 +269,25 @@ rect m2 41.45 42.8 47.75 43.3
 stack 41.7 43.05 2 3
 stack 47.5 43.05 2 4
 
+# Ring the bias and tie Ccas's bottom plate to it
 ring 19.4 18.8 46.0 45.7
 ring_via 45.5 19.3 46.0 20.3
 rect m2 45.5 19.55 48.15 20.05
 stack 47.9 19.8 2 3
 rect m3 47.65 19.55 49.2 20.05
 
-# Ccas, four MIM units with their plates joined
+# Place Ccas as 2 x 2 MIM units and join their bottom plates
 set cx 72.0
 set cy 23.0
 device sky130_fd_pr__cap_mim_m3_1 xccas $cx $cy {w 20.5 l 20.5 nx 2 ny 2}
 rect m3 [expr {$cx - 22.96}] [expr {$cy - 21.5}] [expr {$cx + 22.96}] [expr {$cy + 21.5}]
-# Top plates joined above the array, clear of the bottom plate's m4 straps
+# Join the top plates above the array, clear of the bottom plate's m4 straps
 rect m4 [expr {$cx - 12.77}] [expr {$cy + 22.4}] [expr {$cx + 11.31}] [expr {$cy + 23.0}]
 rect m4 [expr {$cx - 12.77}] [expr {$cy + 21.9}] [expr {$cx - 12.25}] [expr {$cy + 22.4}]
 rect m4 [expr {$cx + 10.79}] [expr {$cy + 21.9}] [expr {$cx + 11.31}] [expr {$cy + 22.4}]
 rect m4 47.25 42.8 [expr {$cx - 22.4}] 43.3
 
-# PMOS row: M5, M3 and M4 in drain-sharing pairs, dummies at both ends
+# Place M5, M3 and M4 in one row of drain-sharing pairs, dummies at both ends
 set cxp 48.5
 set cyp 52.5
 set pairs 55343434344343434355
@@ -299,6 +310,8 @@ foreach {net x1 x2} {VDD 20.2 80.5 PG 21.2 76.0 VG 20.2 76.0 VCAS 21.2 76.0} {
     lassign [pband $net] y1 y2
     rect m2 $x1 [expr {$y1 - 0.1}] $x2 [expr {$y2 + 0.1}]
 }
+
+# Strap the gates to PG and tie the dummies' gates to VDD
 set f1 [expr {$cxp - 19.5 * 1.29}]
 set f40 [expr {$cxp + 19.5 * 1.29}]
 rect m1 [expr {$f1 - 0.48}] [expr {$cyp - 5.6}] [expr {$f40 + 0.48}] [expr {$cyp - 5.205}]
@@ -312,11 +325,13 @@ stack 37.3 [expr {$cyp - 1.3}] 2 3
 stack 60.0 [expr {$cyp + 5.4}] 1 3
 rect m3 59.75 [expr {$cyp - 1.3}] 60.25 [expr {$cyp + 5.4}]
 stack 60.0 [expr {$cyp - 1.3}] 2 3
+
+# Meet the verticals from the bias
 stack 20.6 [expr {$cyp + 1.25}] 2 3
 stack 44.8 [expr {$cyp - 3.8}] 2 3
 stack 41.7 [expr {$cyp + 3.8}] 2 3
 
-# Ms and its dummy in their own well beside the row
+# Place Ms and its dummy in their own well beside the row
 # Every Ms connection is taken at mid height or from the gate pad, so that the
 # width can change without moving the wiring.
 set ms_width 10
@@ -342,11 +357,11 @@ well_tie [expr {$xs - 1.86}] [expr {$cyp - 0.5}] [expr {$cyp + 0.5}]
 rect m2 [expr {$xs - 2.06}] [expr {$cyp - 4.95}] [expr {$xs - 1.66}] [expr {$cyp + 0.6}]
 pin VDD m2 79.0 [expr {$cyp - 4.95}] 80.5 [expr {$cyp - 2.6}]
 
-# Start-up and enable strip along the south edge
+# Ring the start-up and enable strip along the south edge
 ring 15.2 -4.0 47.0 18.3
 foreach x {22.0 43.0} { rect li $x 18.0 [expr {$x + 1.0}] 19.1 }
 
-# Signals between the rows run on m2 buses, reached by m1 drops from the devices
+# Lay the m2 buses between the strip's rows
 set buses {
     VSS 0.75  NS 1.32  KICK 1.82  PG 2.32  ENB 2.82  VG 3.32
     SNS 7.5  KICKG 7.96  EN 8.42  ENBG 8.88
@@ -363,20 +378,22 @@ foreach {net x1 x2} {
 rect m2 15.2 0.5 35.0 1.0
 ring_via 15.2 0.5 15.7 1.0
 
-# m1 drop from y0 to the bus, with its via
+# Drop m1 from y0 to a bus and via it
 proc drop {x y0 net} {
     set y [dict get $::buses $net]
     rect m1 [expr {$x - 0.115}] [expr {min($y0, $y)}] [expr {$x + 0.115}] [expr {max($y0, $y)}]
     rect m1 [expr {$x - 0.13}] [expr {$y - 0.19}] [expr {$x + 0.13}] [expr {$y + 0.19}]
     rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
 }
+
+# Via a bus up to m3
 proc v2at {x net} {
     set y [dict get $::buses $net]
     rect m2 [expr {$x - 0.25}] [expr {$y - 0.16}] [expr {$x + 0.25}] [expr {$y + 0.16}]
     rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
 }
 
-# NMOS gates up, sources and drains down; PMOS the other way round
+# Place the strip's devices, NMOS gates up and PMOS gates down
 set yn 5.6
 set yp 11.4
 foreach {name x w l source drain gate} {
@@ -403,19 +420,19 @@ foreach {name x w source drain gate} {
     drop [expr {$x - 0.22}] [expr {$top - 0.1}] $source
     drop [expr {$x + 0.22}] [expr {$top - 0.1}] $drain
     drop $x [expr {$yp - $w / 2.0 - 0.2}] $gate
-    # well tie where the source drop crosses the guard ring
+    # Tie the well where the source drop crosses the guard ring
     set ring [expr {$yp + $w / 2.0 + 0.57}]
     rect mcon [expr {$x - 0.305}] $ring [expr {$x - 0.135}] [expr {$ring + 0.17}]
 }
 
-# Vertical links between the buses
+# Link the buses vertically
 foreach {x nets} {24.2 {KICK KICKG KICKP} 33.4 {ENB ENBG ENBP} 20.6 {VG} 37.3 {PG PGP} 44.8 {VDD}} {
     foreach net $nets { v2at $x $net }
 }
 rect m3 23.95 1.6 24.45 14.48
 rect m3 33.15 2.6 33.65 14.94
 
-# Weak pull-down: four 0.42/8 devices in series in two rows, gates on VDD
+# Place the weak pull-down, four 0.42/8 devices in series in two rows, gates on VDD
 set xs2 30.29
 device sky130_fd_pr__nfet_01v8 xmpda $xs2 -0.6 {w 0.42 l 8 nf 2 guard 0}
 device sky130_fd_pr__nfet_01v8 xmpdb $xs2 -2.6 {w 0.42 l 8 nf 2 guard 0}
@@ -437,21 +454,21 @@ rect m1 [expr {$c2 - 0.115}] -2.81 [expr {$c2 + 0.6}] -2.39
 rect m1 [expr {$c2 + 0.37}] -3.9 [expr {$c2 + 0.6}] -2.39
 ring_tie [expr {$c2 + 0.4}] -3.88 [expr {$c2 + 0.57}] -3.62
 
-# SNS from Ms down over Ccas
+# Bring SNS from Ms down over Ccas
 rect m2 81.7 7.34 82.2 57.45
 
-# EN in from the south edge
+# Bring EN in from the south edge
 rect m3 41.8 -4.0 42.3 8.65
 v2at 42.05 EN
 pin EN m3 41.8 -4.0 42.3 -3.2
 
-# Probed nets
+# Label the probed nets
 pin VG m3 20.35 10.0 20.85 11.0
 pin KICK m3 23.95 4.0 24.45 5.0
 pin PG m3 37.05 46.0 37.55 47.0
 pin VCAS m3 41.45 46.0 41.95 47.0
 
-# Write, then check
+# Write the GDS, then check it
 # The full DRC style switches the CIF output style, and a GDS written after it
 # loses the resistor implant (RPM), so the GDS is written first.
 select top cell
