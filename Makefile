@@ -45,6 +45,7 @@ layout: build/layout/lna_core.gds
 
 build/layout/lna_core.gds: layout/lna_core.tcl
 	@mkdir -p build/layout
+	@rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/layout/lna_core.log 2>&1
 	@grep '^lna_core:' build/layout/lna_core.log
 	@test -s $@
