@@ -3,6 +3,7 @@
 PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 PYTHON ?= build/venv/bin/python
+PYTHON_EXE ?= python3
 CONFIG := signoff/sugarmatch.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
@@ -11,8 +12,8 @@ WITH_COIL := input_match tank
 NETLISTS := $(PLAIN:%=build/netlist/%.spice) $(WITH_COIL:%=build/netlist/%.spice)
 BENCHES := sp noise startup func fixed
 
-.PHONY: all netlist plots results sim-op test test-tcl test-skrf signoff clean $(BENCHES:%=sim-%) \
-	crossings crossings-locked crossings-table crossings-runs
+.PHONY: all netlist layout layout-plot plots results sim-op test test-tcl test-skrf signoff clean \
+	$(BENCHES:%=sim-%) crossings crossings-locked crossings-table crossings-runs
 
 all: results
 
@@ -37,6 +38,22 @@ $(PLAIN:%=build/netlist/%.spice): build/netlist/%.spice: xschem/%.sch
 $(WITH_COIL:%=build/netlist/%.spice): build/netlist/%.spice: xschem/%.sch xschem/coil.sym build/netlist/coil.spice
 	$(xschem_netlist)
 	@echo '.include coil.spice' >> $@
+
+# drawn core from the kit's device generators
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: build/layout/lna_core.gds
+
+build/layout/lna_core.gds: layout/lna_core.tcl
+	@mkdir -p build/layout
+	@rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/layout/lna_core.log 2>&1
+	@grep '^lna_core:' build/layout/lna_core.log
+	@test -s $@
+
+# plot of the drawn core for the documents
+layout-plot: build/layout/lna_core.gds
+	$(PYTHON_EXE) doc/plots/lna_core_layout.py $< doc/plots/lna_core_layout.png
 
 # one bench at tt while designing
 $(BENCHES:%=sim-%): sim-%: netlist
