@@ -56,7 +56,7 @@ layout-plot: build/layout/lna_core.gds
 	$(PYTHON_EXE) doc/plots/lna_core_layout.py $< doc/plots/lna_core_layout.png
 
 # one bench at tt while designing
-$(BENCHES:%=sim-%): sim-%: netlist
+$(BENCHES:%=sim-%): sim-%: netlist layout
 	signoff sim $(CONFIG) $* --corner tt
 
 # operating point by device name, on the schematic only
@@ -65,7 +65,7 @@ sim-op: netlist
 
 results: sim-op $(BENCHES:%=sim-%)
 	@echo
-	@echo "Results at tt (schematic)"
+	@echo "Results at tt (core extracted, the rest schematic)"
 	@tclsh tcl/results.tcl sugarmatch $(BENCHES)
 
 # tests
@@ -78,7 +78,7 @@ test-tcl:
 test-skrf:
 	$(PYTHON) tests/skrf_check.py
 
-signoff: netlist
+signoff: netlist layout
 	@for config in $(CONFIGS); do \
 	    echo "signoff run $$config"; \
 	    signoff run $$config || exit 1; \
@@ -92,12 +92,12 @@ CROSSINGS_CONFIG := crossings/crossings.toml
 CROSSINGS := $(shell awk '/^\[/ { corner = ($$0 == "[[corner]]") } corner && $$1 == "name" { gsub(/"/, "", $$3); print $$3 }' $(CROSSINGS_CONFIG))
 LOCKED_CORNERS := tt ss_cold ss_hot ff_cold
 
-crossings: netlist
+crossings: netlist layout
 	rm -rf $(CROSSINGS:%=build/crossings/%)
 	$(MAKE) -j2 crossings-runs CROSSINGS_RUN="$(CROSSINGS)"
 	$(MAKE) crossings-table
 
-crossings-locked: netlist
+crossings-locked: netlist layout
 	rm -rf $(LOCKED_CORNERS:%=build/crossings/%)
 	$(MAKE) -j2 crossings-runs CROSSINGS_RUN="$(LOCKED_CORNERS)"
 
