@@ -5,7 +5,7 @@
 .include ../build/netlist/enable.spice
 
 .subckt lna_core GATE SOURCE DRAIN EN VDD VSS
-Xpair GATE SOURCE DRAIN VCAS VSS lna_pair
+Xpair GATE SOURCE DRAIN VCAS VSS MID lna_pair
 Xbias VDD VSS PG VG VCAS GATE cgm_bias
 Xstartup VDD VSS EN PG KICK startup
 Xenable VDD VSS EN PG VG enable

@@ -9,9 +9,18 @@ Rpoly PAD GATE 5.6
 .ends m1_gate_resistance
 
 * pair wiring, for a copy whose pair is not drawn
-* The drawn core carries its own wiring once extracted, so only the
-* fixed-current copy places this. MID stays inside lna_pair and has none.
-.subckt pair_wiring GATE DRAIN VSS
-Cgate GATE VSS 40f
-Cdrain DRAIN VSS 30f
+* Coupling capacitances of the extracted core (signoff extract on the drawn
+* lna_core, tt). The drawn core carries its own, so only the fixed-current
+* copy places this.
+.subckt pair_wiring GATE SOURCE MID DRAIN VCAS VSS
+Cgs GATE SOURCE 19.2f
+Cgm GATE MID 15.0f
+Cgv GATE VSS 14.8f
+Cgc GATE VCAS 0.8f
+Cdm DRAIN MID 19.5f
+Cdc DRAIN VCAS 7.6f
+Cdv DRAIN VSS 2.0f
+Cms MID SOURCE 112.4f
+Cmc MID VCAS 6.3f
+Cmv MID VSS 3.6f
 .ends pair_wiring

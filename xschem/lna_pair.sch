@@ -27,6 +27,7 @@ C {devices/iopin.sym} -520 -650 0 0 {name=p2 lab=SOURCE}
 C {devices/iopin.sym} -520 -620 0 0 {name=p3 lab=DRAIN}
 C {devices/ipin.sym} -500 -590 0 0 {name=p4 lab=VCAS}
 C {devices/iopin.sym} -520 -560 0 0 {name=p5 lab=VSS}
+C {devices/iopin.sym} -520 -530 0 0 {name=p6 lab=MID}
 C {sky130_fd_pr/nfet_01v8.sym} -200 -560 0 0 {name=M2
 W=240
 L=0.15
