@@ -75,124 +75,108 @@ Results
 -------
 
 The figures below come from ``make crossings-locked`` followed by
-``make crossings`` on commit 5bb13b5, on the schematic (the core is not
-drawn yet, so its estimated wire loads are in place). Every row is met at
-every crossing. No miss is listed.
+``make crossings`` on commit 80852e5, with lna_core drawn and extracted
+(``signoff extract`` on build/layout/lna_core.gds) and input_match and tank
+on the schematic. signoff's own files label these runs "schematic" because
+two of the three cells have no layout. Every row is met at every crossing.
+No miss is listed.
 
-S-parameters at 2.4 GHz, with K and \|Delta\| over 0.1 to 10 GHz:
+Every figure at every corner (S11, S21, S12 at 2.4 GHz; K and \|Delta\|
+over 0.1 to 10 GHz):
 
-===================  =======  ======  =======  ======  ===============  ============
-Corner               S11/dB   S21/dB  S12/dB   K min   \|Delta\| max    Fixed S11/dB
-===================  =======  ======  =======  ======  ===============  ============
-tt                   -22.463  15.848  -37.911  4.0525  0.99135          -31.091
-ss_cold              -22.79   13.806  -41.262  6.0085  0.99158          -21.044
-ss_hot               -20.138  14.054  -41.467  6.0036  0.99186          -24.156
-ff_cold              -16.915  16.274  -37.64   2.8286  0.99061          -20.623
-ss_cold_1v62_rclow   -19.618  15.58   -39.641  4.6485  0.99018          -24.205
-ss_hot_1v62_rclow    -18.132  15.802  -39.806  4.6459  0.9905           -24.366
-ff_hot_1v62_rchigh   -25.396  13.757  -36.241  3.3535  0.99234          -42.853
-ff_hot_1v62_rclow    -24.522  15.162  -34.036  2.7099  0.99111          -21.739
-ff_cold_1v98_rchigh  -19.673  15.146  -39.447  3.4546  0.99195          -22.549
-tt_1v62              -23.74   15.571  -37.602  4.1436  0.99138          -32.188
-tt_1v98              -21.4    16.091  -38.201  3.98    0.99132          -29.978
-sf_cold_1v62_rchigh  -26.536  13.986  -39.516  4.3939  0.99184          -23.953
-fs_hot_1v62_rclow    -20.737  15.761  -37.062  3.8414  0.99074          -28.151
-===================  =======  ======  =======  ======  ===============  ============
-
-Noise, start-up and the whole circuit in transient:
-
-===================  ======  ==========  ========  ================  =======
-Corner               NF/dB   Settling/%  Power/mW  Start-up gate/mV  Gain/dB
-===================  ======  ==========  ========  ================  =======
-tt                   2.2556  0.011483    8.8409    0.072138          15.615
-ss_cold              1.99    0.036005    5.1338    0.046137          13.109
-ss_hot               2.7879  0.11806     7.0694    0.013619          13.365
-ff_cold              1.6744  0.011495    11.764    0.24715           16.591
-ss_cold_1v62_rclow   1.8613  0.0092104   7.141     0.30601           15.861
-ss_hot_1v62_rclow    2.6186  0.006537    9.7146    0.02698           16.092
-ff_hot_1v62_rchigh   2.6495  0.036776    8.6822    0.12956           13.137
-ff_hot_1v62_rclow    2.5042  0.0050378   11.93     0.11492           15.351
-ff_cold_1v98_rchigh  1.7518  0.012014    8.6026    0.13976           14.514
-tt_1v62              2.2917  0.0042854   7.5227    0.077739          15.325
-tt_1v98              2.2244  0.0040804   10.239    0.14887           15.872
-sf_cold_1v62_rchigh  1.9369  0.022646    5.1005    0.037809          13.337
-fs_hot_1v62_rclow    2.5444  0.0039928   10.711    0.1251            15.961
-===================  ======  ==========  ========  ================  =======
+===================  =========  =========  =========  ========  ============  ===========  ==================  ================  ============  ============  =======================  =================  ==================
+Corner               sp.s11_db  sp.s21_db  sp.s12_db  sp.k_min  sp.delta_max  noise.nf_db  startup.settle_pct  startup.power_mw  func.gain_db  fixed.s11_db  startup.startup_gate_mv  startup.settle_ns  startup.peak_ratio
+===================  =========  =========  =========  ========  ============  ===========  ==================  ================  ============  ============  =======================  =================  ==================
+tt                   -30.331    15.565     -37.347    1.6434    0.9914        2.27         0.058027            8.7623            15.259        -33.755       0.10127                  415.37             1.0006
+ss_cold              -34.452    13.284     -40.768    1.6786    0.9916        2.0287       0.032279            4.9969            12.545        -22.195       0.053165                 554.45             1.0337
+ss_hot               -28.433    13.552     -40.939    1.6306    0.99189       2.8429       0.0146              6.9235            12.821        -27.24        0.0058425                595.52             1.0001
+ff_cold              -22.243    16.283     -36.797    1.3447    0.99069       1.6526       0.024761            11.819            16.536        -22.759       0.75493                  295.61             1.0006
+ss_cold_1v62_rclow   -29.571    15.5       -38.747    1.7504    0.99027       1.8736       0.037516            6.9395            15.719        -29.003       0.049128                 361.1              1.0005
+ss_hot_1v62_rclow    -25.503    15.744     -38.878    1.6952    0.9906        2.6413       0.0087538           9.4967            15.97         -29.322       0.0063266                428.18             1.0001
+ff_hot_1v62_rchigh   -31.477    13.308     -35.984    1.6574    0.99236       2.6746       0.013831            8.7228            12.667        -31.225       0.081584                 526.07             1.0001
+ff_hot_1v62_rclow    -28.897    15.005     -33.49     1.6182    0.99118       2.5077       0.018196            11.945            15.125        -21.843       0.075293                 340.24             1.0002
+ff_cold_1v98_rchigh  -27.635    14.826     -38.925    1.2643    0.99197       1.7411       0.036454            8.6785            14.161        -26.031       0.31008                  484.89             1.0004
+tt_1v62              -31.555    15.271     -37.073    1.7191    0.99143       2.3108       0.016867            7.4564            14.952        -32.07        0.045805                 446.73             1.0002
+tt_1v98              -28.839    15.825     -37.604    1.5815    0.99137       2.2347       0.017373            10.147            15.533        -35.229       0.017942                 401.26             1.0002
+sf_cold_1v62_rchigh  -34.829    13.631     -39.1      1.3249    0.99184       1.947        0.073288            5.2315            12.943        -24.251       0.11428                  527.95             1.0009
+fs_hot_1v62_rclow    -31.712    15.628     -36.342    1.9479    0.99083       2.5631       0.025343            10.383            15.762        -31.929       0.067548                 377.84             1.0004
+===================  =========  =========  =========  ========  ============  ===========  ==================  ================  ============  ============  =======================  =================  ==================
 
 Worst over the nine crossings:
 
-=======================  =====================  ========  ==================  =========  ============
-Figure                   Limit                  Worst     Corner              Margin     Verdict
-=======================  =====================  ========  ==================  =========  ============
-sp.s11_db                at most -10            -18.132   ss_hot_1v62_rclow   8.1315     met
-sp.s21_db                at least 11            13.757    ff_hot_1v62_rchigh  2.7569     met
-sp.s12_db                at most -25            -34.036   ff_hot_1v62_rclow   9.0359     met
-sp.k_min                 at least 1             2.7099    ff_hot_1v62_rclow   1.7099     met
-sp.delta_max             at most 1              0.99234   ff_hot_1v62_rchigh  0.0076606  met
-noise.nf_db              at most 4.0            2.6495    ff_hot_1v62_rchigh  1.3505     met
-startup.settle_pct       at most 2              0.036776  ff_hot_1v62_rchigh  1.9632     met
-startup.power_mw         at most 12 (tt only)   11.93     ff_hot_1v62_rclow   0.0698     printed only
-func.gain_db             at least 11            13.137    ff_hot_1v62_rchigh  2.137      met
-fixed.s11_db             at most -10 (printed)  -21.739   ff_hot_1v62_rclow   11.739     printed only
-startup.startup_gate_mv  at most 100            0.30601   ss_cold_1v62_rclow  99.694     met
-=======================  =====================  ========  ==================  =========  ============
+=======================  =====================  ========  ===================  =========  ============
+Figure                   Limit                  Worst     Corner               Margin     Verdict
+=======================  =====================  ========  ===================  =========  ============
+sp.s11_db                at most -10            -25.503   ss_hot_1v62_rclow    15.503     met
+sp.s21_db                at least 11            13.308    ff_hot_1v62_rchigh   2.3082     met
+sp.s12_db                at most -25            -33.49    ff_hot_1v62_rclow    8.4896     met
+sp.k_min                 at least 1             1.2643    ff_cold_1v98_rchigh  0.26431    met
+sp.delta_max             at most 1              0.99236   ff_hot_1v62_rchigh   0.0076408  met
+noise.nf_db              at most 4.0            2.6746    ff_hot_1v62_rchigh   1.3254     met
+startup.settle_pct       at most 2              0.073288  sf_cold_1v62_rchigh  1.9267     met
+startup.power_mw         at most 12 (tt only)   11.945    ff_hot_1v62_rclow    0.0546     printed only
+func.gain_db             at least 11            12.667    ff_hot_1v62_rchigh   1.6674     met
+fixed.s11_db             at most -10 (printed)  -21.843   ff_hot_1v62_rclow    11.843     printed only
+startup.startup_gate_mv  at most 100            0.31008   ff_cold_1v98_rchigh  99.69      met
+startup.settle_ns        at most 1000           527.95    sf_cold_1v62_rchigh  472.05     met
+startup.peak_ratio       at most 1.5            1.0009    sf_cold_1v62_rchigh  0.49914    met
+=======================  =====================  ========  ===================  =========  ============
 
 Worst over all thirteen corners:
 
-=======================  =====================  =======  ==================  =========  ============
-Figure                   Limit                  Worst    Corner              Margin     Verdict
-=======================  =====================  =======  ==================  =========  ============
-sp.s11_db                at most -10            -16.915  ff_cold             6.9148     met
-sp.s21_db                at least 11            13.757   ff_hot_1v62_rchigh  2.7569     met
-sp.s12_db                at most -25            -34.036  ff_hot_1v62_rclow   9.0359     met
-sp.k_min                 at least 1             2.7099   ff_hot_1v62_rclow   1.7099     met
-sp.delta_max             at most 1              0.99234  ff_hot_1v62_rchigh  0.0076606  met
-noise.nf_db              at most 4.0            2.7879   ss_hot              1.2121     met
-startup.settle_pct       at most 2              0.11806  ss_hot              1.8819     met
-startup.power_mw         at most 12 (tt only)   8.8409   tt                  3.1591     met
-func.gain_db             at least 11            13.109   ss_cold             2.1094     met
-fixed.s11_db             at most -10 (printed)  -20.623  ff_cold             10.623     printed only
-startup.startup_gate_mv  at most 100            0.30601  ss_cold_1v62_rclow  99.694     met
-=======================  =====================  =======  ==================  =========  ============
+=======================  =====================  ========  ===================  =========  ============
+Figure                   Limit                  Worst     Corner               Margin     Verdict
+=======================  =====================  ========  ===================  =========  ============
+sp.s11_db                at most -10            -22.243   ff_cold              12.243     met
+sp.s21_db                at least 11            13.284    ss_cold              2.2841     met
+sp.s12_db                at most -25            -33.49    ff_hot_1v62_rclow    8.4896     met
+sp.k_min                 at least 1             1.2643    ff_cold_1v98_rchigh  0.26431    met
+sp.delta_max             at most 1              0.99236   ff_hot_1v62_rchigh   0.0076408  met
+noise.nf_db              at most 4.0            2.8429    ss_hot               1.1571     met
+startup.settle_pct       at most 2              0.073288  sf_cold_1v62_rchigh  1.9267     met
+startup.power_mw         at most 12 (tt only)   8.7623    tt                   3.2377     met
+func.gain_db             at least 11            12.545    ss_cold              1.5453     met
+fixed.s11_db             at most -10 (printed)  -21.843   ff_hot_1v62_rclow    11.843     printed only
+startup.startup_gate_mv  at most 100            0.75493   ff_cold              99.245     met
+startup.settle_ns        at most 1000           595.52    ss_hot               404.48     met
+startup.peak_ratio       at most 1.5            1.0337    ss_cold              0.46631    met
+=======================  =====================  ========  ===================  =========  ============
+
 
 Notes on the results
 --------------------
 
-**Match.** The worst S11 of the crossings, -18.1 dB, is at ss_hot_1v62_rclow,
-and the sign-off corner ff_cold stays the worst of all thirteen at -16.9 dB.
-The sp bench prints Re(Zin) between 48.1 and 55.4 ohm over the thirteen
-corners and Im(Zin) between -4.4 and -14.4 ohm. These two corners have the
-most negative Im(Zin) (-12.2 and -14.4 ohm, against -6.4 ohm at tt), so
-their loss of match comes mainly from the input resonance moving, and not
-from the real part.
+**Match.** The worst S11 of the crossings is -25.5 dB at
+ss_hot_1v62_rclow, and the sign-off corner ff_cold stays the worst of all
+thirteen at -22.2 dB. The sp bench prints Re(Zin) between 46.8 and
+53.7 ohm over the thirteen corners and Im(Zin) between -7.3 and +1.8 ohm.
+ff_cold has both the lowest Re(Zin) and the most negative Im(Zin).
 
-**Gain.** The least S21 (13.76 dB) and the least transient gain (13.14 dB)
-are both at ff_hot_1v62_rchigh. Every corner with high resistors and MIM
-capacitance has S21 between 13.76 and 15.15 dB, and every corner with low
-ones between 15.16 and 16.27 dB. Two causes act together there, a lower gm
-from the larger Rset and a tank tuned lower by the larger MIM capacitance,
-and these runs do not separate them.
+**Gain.** The least S21 (13.31 dB) and the least transient gain
+(12.67 dB) of the crossings are both at ff_hot_1v62_rchigh. Every corner
+with high resistors and MIM capacitance has S21 between 13.28 and
+14.83 dB, and every corner with low ones between 15.00 and 16.28 dB. A
+larger Rset lowers gm and the larger MIM capacitance tunes the tank lower,
+and these runs do not separate the two.
 
-**Stability.** \|Delta\| has the thinnest margin in the table, 0.99234
-against 1 at ff_hot_1v62_rchigh. It peaks at 0.1 GHz at every corner, where
-both ports reflect almost fully (\|S11\| about 0.993 and \|S22\| about 0.999
-at that corner) and \|Delta\| is close to their product. It moves by only
-0.002 over all thirteen corners, so it follows the networks at the band
-edge rather than the corner.
+**Stability.** \|Delta\| has the thinnest margin, 0.99236 against 1 at
+ff_hot_1v62_rchigh. It peaks at 0.1 GHz at every corner, where both ports
+reflect almost fully, and moves by only 0.002 over all thirteen corners.
+The least K, 1.26 at ff_cold_1v98_rchigh, is near 10 GHz, the top of
+the range. There K depends on the drawn coupling between the cascode node
+and the drain (19.5 fF): an earlier layout with 55 fF gave K below 0 at
+tt (doc/failures.rst).
 
 **Supply power.** The power row binds at tt only. Where the resistors are
-low, the loop draws more current, and the highest crossing figure is
-11.93 mW (7.36 mA) at ff_hot_1v62_rclow at 1.62 V. A single further run at
-the same corner with the supply at 1.98 V
-(``signoff sim crossings/crossings.toml startup --corner ff_hot_1v62_rclow
---at vdd=1.98 --samples 0``) printed 16.4 mW (8.30 mA). That corner is not
-one of the crossings and is not in the table.
+low the loop draws more current, and the highest crossing figure is
+11.9 mW (7.37 mA) at ff_hot_1v62_rclow at 1.62 V.
 
-**Fixed-current copy.** The copy fed from a fixed current has a better worst
-S11 than the design, both over the crossings (-21.7 dB against -18.1 dB)
-and over all thirteen corners (-20.6 dB against -16.9 dB). Its supply
-current (fixed bench) stays within 4.61 to 4.99 mA. The design's supply
-current (sp bench) spans 3.15 to 7.36 mA and is higher wherever the
-resistors are low, for example 7.36 mA at ff_hot_1v62_rclow against
-5.36 mA at ff_hot_1v62_rchigh. With the present sizes the
-constant-gm loop does not improve the worst S11 at these corners.
+**Fixed-current copy.** The copy places the same pair wiring as the drawn
+core (its coupling capacitances, taken from the extraction) and the same
+gate resistance. Over the thirteen corners its Re(Zin) spans 42.6 to
+58.0 ohm against 46.8 to 53.7 ohm for the design, and its worst S11 is
+-21.8 dB against -22.2 dB. Its supply current stays within 4.61 to
+4.99 mA, while the design's spans 3.08 to 7.37 mA, because the loop sets
+gm(M1) from 1/Rset. The loop therefore narrows the real part of the match
+to less than half the fixed copy's range, and gains 0.4 dB on the worst
+S11, where the resonance moving sets most of the remaining error.
