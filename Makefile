@@ -55,6 +55,10 @@ build/layout/lna_core.gds: layout/lna_core.tcl
 layout-plot: build/layout/lna_core.gds
 	$(PYTHON_EXE) doc/plots/lna_core_layout.py $< doc/plots/lna_core_layout.png
 
+# main curves at tt for the documents
+plots: sim-sp sim-startup
+	gnuplot -e "sp='build/signoff/sugarmatch.sim.sp/spec/sp/tt/sparams.txt'; startup='build/signoff/sugarmatch.sim.startup/spec/startup/tt/startup_current.txt'" doc/plots/plots.gp
+
 # one bench at tt while designing
 $(BENCHES:%=sim-%): sim-%: netlist layout
 	signoff sim $(CONFIG) $* --corner tt

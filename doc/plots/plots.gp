@@ -7,7 +7,7 @@ set key bottom right
 
 # S-parameters, columns: f re im for S11, S21, S12, S22
 set output "doc/plots/sparams_tt.png"
-set title "S-parameters at tt, schematic (sp bench, make plots)"
+set title "S-parameters at tt, core extracted (sp bench, make plots)"
 set xlabel "Frequency (GHz)"
 set ylabel "dB"
 set xrange [0:10]
@@ -20,7 +20,7 @@ plot sp using ($1/1e9):(db($2,$3)) with lines lw 2 title "S11", \
 
 # supply current, columns: t idd t en
 set output "doc/plots/startup_tt.png"
-set title "Supply current through power-up and re-enables at tt, schematic (startup bench, make plots)"
+set title "Supply current through power-up and re-enables at tt, core extracted (startup bench, make plots)"
 set xlabel "Time (us)"
 set ylabel "Supply current (mA)"
 set y2label "EN (V)"
