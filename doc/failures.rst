@@ -140,3 +140,11 @@ The MIM generator brings each unit's bottom plate up to an m4 strap beside
 the top plate. A m4 bar across the middle of the 2 × 2 array, drawn to join
 the two columns of top plates, crossed that strap and shorted VCAS to VSS.
 The top plates are now joined above the array, clear of the straps.
+Bias ring tied to VSS only through the substrate
+------------------------------------------------
+
+The substrate ring round the bias loop first had no metal path to VSS and
+reached it only through the p-substrate. signoff's LVS takes a net fed only
+through the substrate as open, so the bias ring did not match VSS. The ring
+is now joined in li to the ring of the start-up and enable strip, which is
+strapped to VSS in metal.
