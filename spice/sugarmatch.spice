@@ -1,26 +1,8 @@
 * sugarmatch: 2.4 GHz cascode LNA with constant-gm bias
 .include lna_core.spice
-.include pair_estimates.spice
 .include ../build/netlist/input_match.spice
 .include ../build/netlist/tank.spice
 
-.subckt sugarmatch RFIN RFOUT EN VDD VSS
-Xmatch RFIN GATE_PAD SOURCE_PAD VSS input_match
-
-* route from Lg to the core, estimate, then M1's gate electrode
-Rgate GATE_PAD GATE_ROUTE 0.5
-Cgate GATE_PAD VSS 30f
-Xpoly GATE_ROUTE GATE m1_gate_resistance
-
-* route from the core to Ls, estimate
-Rsource SOURCE_PAD SOURCE 0.2
-Csource SOURCE_PAD VSS 10f
-
-Xcore GATE SOURCE DRAIN EN VDD VSS lna_core
-
-* route from the core to Ld and C1, estimate
-Rdrain DRAIN DRAIN_PAD 0.3
-Cdrain DRAIN_PAD VSS 30f
-
-Xtank VDD DRAIN_PAD RFOUT VSS tank
-.ends sugarmatch
+* The top holds no cell of its own, so that the model bench can place it
+* after signoff's netlist of the cells.
+.include sugarmatch_top.spice
