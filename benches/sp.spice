@@ -40,6 +40,25 @@ meas sp s22_db find s22 at=2.4e9
 meas sp rezin_ohm find rezin at=2.4e9
 meas sp imzin_ohm find imzin at=2.4e9
 
+* band edges and centre
+meas sp s11_2400_db find s11 at=2.40e9
+meas sp s11_2440_db find s11 at=2.44e9
+meas sp s11_2480_db find s11 at=2.48e9
+meas sp s21_2400_db find s21 at=2.40e9
+meas sp s21_2440_db find s21 at=2.44e9
+meas sp s21_2480_db find s21 at=2.48e9
+
+* Find the S11 minimum and S21 peak between 2 and 3 GHz by vector
+* operations, because meas sp with when crashes ngspice 45.
+let f_ghz = real(frequency)/1e9
+let near = (f_ghz ge 2)*(f_ghz le 3)
+let s11_near = s11*near + 100*(1 - near)
+let s21_near = s21*near - 100*(1 - near)
+let s11_min_ghz = vecmax(f_ghz*(s11_near le vecmin(s11_near)))
+let s21_peak_ghz = vecmax(f_ghz*(s21_near ge vecmax(s21_near)))
+echo "s11_min_ghz = $&s11_min_ghz"
+echo "s21_peak_ghz = $&s21_peak_ghz"
+
 * the post step reads this file for K and Delta
 wrdata sparams.txt S_1_1 S_2_1 S_1_2 S_2_2
 .endc

@@ -6,7 +6,7 @@ V {}
 S {}
 E {}
 T {Output tank} -560 -760 0 0 0.5 0.5 {}
-T {3 nH resonates at 2.4 GHz
+T {2.8 nH resonates at 2.44 GHz
 with C1 in series with C2
 plus the drain capacitance} -40 -560 0 0 0.2 0.2 {}
 T {about 1.9 pF
@@ -32,7 +32,7 @@ C {devices/iopin.sym} -520 -680 0 0 {name=p1 lab=VDD}
 C {devices/iopin.sym} -520 -650 0 0 {name=p2 lab=DRAIN}
 C {devices/iopin.sym} -520 -620 0 0 {name=p3 lab=RFOUT}
 C {devices/iopin.sym} -520 -590 0 0 {name=p4 lab=VSS}
-C {xschem/coil.sym} -200 -540 0 0 {name=Ld L=3n spiceprefix=X}
+C {xschem/coil.sym} -200 -540 0 0 {name=Ld L=2.8n spiceprefix=X}
 C {devices/lab_pin.sym} -200 -590 0 0 {name=l1 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} -200 -490 0 0 {name=l2 sig_type=std_logic lab=DRAIN}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 400 -540 0 0 {name=C1 model=cap_mim_m3_1 W=30.7 L=30.7 MF=1 spiceprefix=X}
