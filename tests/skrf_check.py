@@ -12,6 +12,8 @@ ROOT = Path(__file__).resolve().parent.parent
 SCRIPT = ROOT / "tcl" / "stability.tcl"
 CASES = ROOT / "tests" / "cases"
 VALID_CASES = ["twoport_hand.txt", "band_edges.txt", "attenuator_6db.txt"]
+TOUCHSTONE = ROOT / "build" / "touchstone"
+CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold"]
 BAND = (1e8, 1e10)
 TOLERANCE = 1e-6
 
@@ -140,10 +142,39 @@ def check_case(tally, name):
             tally.check(f"{name} {key}", figures[key], value)
 
 
+def check_touchstone(tally, corner):
+    source = TOUCHSTONE / f"sparams_{corner}.txt"
+    path = TOUCHSTONE / f"sugarmatch_{corner}.s2p"
+    print(f"{path.name} (make touchstone)")
+    try:
+        freq, s = read_wrdata(source)
+        network = skrf.Network(str(path))
+        figures = tcl_figures(source)
+    except (OSError, ValueError, RuntimeError) as error:
+        tally.fail(path.name, error)
+        return
+
+    # Read back every point of the sp run
+    if network.s.shape != s.shape:
+        tally.fail(f"{path.name} shape", f"{network.s.shape} read back, {s.shape} simulated")
+        return
+    tally.check(f"{path.name} 1 + largest relative frequency error", 1 + np.max(np.abs(network.f - freq) / freq), 1)
+    tally.check(f"{path.name} 1 + largest S error", 1 + np.max(np.abs(network.s - s)), 1)
+
+    # Stability of the file read back, against tcl/stability.tcl on the source
+    in_band = (network.f >= BAND[0]) & (network.f <= BAND[1])
+    if "k_min" not in figures:
+        tally.fail(f"{path.name} k_min", "missing from command line output")
+    else:
+        tally.check(f"{path.name} k_min", figures["k_min"], network.stability[in_band].min())
+
+
 def main():
     tally = Tally()
     for name in VALID_CASES:
         check_case(tally, name)
+    for corner in CORNERS:
+        check_touchstone(tally, corner)
     print(f"{tally.passed} passed, {tally.failed} failed")
     return 1 if tally.failed else 0
 
