@@ -102,6 +102,8 @@ test-tcl:
 	tclsh tests/stability.test
 	tclsh tests/crossings.test
 	tclsh tests/touchstone.test
+	tclsh tests/model.test
+	tclsh tests/model_fit.test
 
 test-skrf: touchstone
 	$(PYTHON) tests/skrf_check.py
