@@ -39,6 +39,22 @@ Ren en_source en 1k
 * a mismatch sample) and a dead loop draws microamperes.
 .csparam i_floor=1m
 
+* Step guide: the edges of this unloaded chain of pulse trains put a
+* breakpoint every 2 ns for 1 us after each judged enable. A 5 ns maximum step
+* alone read the first enable's peak at ss_cold 2 % low (1.033 against 1.050),
+* and a 1 ns maximum step, which reads it within 0.3 %, took two and a half
+* times as long as the guide.
+.param t_guide=2n t_window=1u
+.param guide_pulses={floor(t_window/(4*t_guide) + 0.5)}
+Vguide1 guide1 0 pulse(0 1 {t_en1} {t_guide} {t_guide} {t_guide} {4*t_guide} {guide_pulses})
+Vguide2 guide2 guide1 pulse(0 1 {t_en2} {t_guide} {t_guide} {t_guide} {4*t_guide} {guide_pulses})
+Vguide3 guide3 guide2 pulse(0 1 {t_en3} {t_guide} {t_guide} {t_guide} {4*t_guide} {guide_pulses})
+Vguide4 guide4 guide3 pulse(0 1 {t_en4} {t_guide} {t_guide} {t_guide} {4*t_guide} {guide_pulses})
+Vguide5 guide5 guide4 pulse(0 1 {t_en5} {t_guide} {t_guide} {t_guide} {4*t_guide} {guide_pulses})
+Vguide6 guide6 guide5 pulse(0 1 {t_en6} {t_guide} {t_guide} {t_guide} {4*t_guide} {guide_pulses})
+Vguide7 guide7 guide6 pulse(0 1 {t_en7} {t_guide} {t_guide} {t_guide} {4*t_guide} {guide_pulses})
+Rguide guide7 0 1k
+
 Xdut rfin rfout en vdd 0 sugarmatch
 Rin rfin 0 50
 Rout rfout 0 50
