@@ -130,6 +130,15 @@ foreach n 1 2 3 4 5 6 7
   end
   echo peak_en{$n}_ratio = $&ratio
   echo settle_en{$n}_ns = $&entry_ns
+
+  * the same entry timed from EN crossing VDD/2
+  let high = window*(en_v ge 0.5*v(vdd)[length(idd)-1])
+  let t_half = vecmin(time*high + t_stop*(1 - high))
+  let half_ns = 1e9*(vecmax(time*outside) - t_half)
+  if half_ns < 0
+    let half_ns = 0
+  end
+  echo settle_en{$n}_half_ns = $&half_ns
   if ratio > peak_ratio
     let peak_ratio = ratio
   end
