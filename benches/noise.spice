@@ -15,13 +15,19 @@ Rl rfout 0 50 noisy=0
 
 .control
 set num_threads=1
-noise v(rfout) Vs lin 1 2.4e9 2.4e9
+noise v(rfout) Vs lin 41 2.2e9 2.6e9
 setplot noise1
 
 * F = 1 + (input-referred noise of the LNA) / (noise of 50 ohm at 290 K)
 let source_psd = 4*1.380649e-23*290*50
 let noise_factor = 1 + inoise_spectrum^2/source_psd
 let nf = 10*log10(noise_factor)
-echo "nf_db = $&nf"
+wrdata nf.txt nf
+
+* 2.4 GHz is the 21st point of the 10 MHz grid
+let f_2400 = real(frequency[20])/1e9
+let nf_2400 = nf[20]
+echo "nf_freq_ghz = $&f_2400"
+echo "nf_db = $&nf_2400"
 .endc
 .end
