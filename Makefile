@@ -12,9 +12,11 @@ WITH_COIL := input_match tank
 NETLISTS := $(PLAIN:%=build/netlist/%.spice) $(WITH_COIL:%=build/netlist/%.spice)
 BENCHES := sp noise startup func fixed
 CORNERS := tt ss_cold ss_hot ff_cold
+comma := ,
+space := $(empty) $(empty)
 
 .PHONY: all netlist layout layout-plot plots results sim-op test test-tcl test-skrf signoff clean \
-	$(BENCHES:%=sim-%) sim-model model-params touchstone \
+	$(BENCHES:%=sim-%) sim-model model-params touchstone datasheet-runs datasheet \
 	crossings crossings-locked crossings-table crossings-runs
 
 all: results
@@ -57,9 +59,32 @@ build/layout/lna_core.gds: layout/lna_core.tcl
 layout-plot: build/layout/lna_core.gds
 	$(PYTHON_EXE) doc/plots/lna_core_layout.py $< doc/plots/lna_core_layout.png
 
-# main curves at tt for the documents
-plots: sim-sp sim-startup
-	gnuplot -e "sp='build/signoff/sugarmatch.sim.sp/spec/sp/tt/sparams.txt'; startup='build/signoff/sugarmatch.sim.startup/spec/startup/tt/startup_current.txt'" doc/plots/plots.gp
+# datasheet runs, outside CI: every bench at the four corners, mismatch
+# and noise over 30 samples at tt, three supplies at tt and ss_cold, and
+# the drawn core's sign-off for its area
+DATASHEET_RUNS := build/datasheet
+TT_RUNS := $(DATASHEET_RUNS)/corners/spec
+
+datasheet-runs: netlist layout
+	rm -rf $(DATASHEET_RUNS)
+	mkdir -p $(DATASHEET_RUNS)
+	git describe --always --dirty > $(DATASHEET_RUNS)/commit
+	signoff sim $(CONFIG) $(BENCHES) model --corner $(subst $(space),$(comma),$(CORNERS)) \
+	    --samples 0 --out $(DATASHEET_RUNS)/corners
+	signoff sim datasheet/datasheet.toml sp noise --corner tt --samples 30 --out $(DATASHEET_RUNS)/mismatch
+	signoff sim $(CONFIG) sp --corner tt,ss_cold --at vdd=1.62,1.8,1.98 --samples 0 --out $(DATASHEET_RUNS)/supply
+	signoff run signoff/lna_core.toml --out $(DATASHEET_RUNS)/lna_core
+
+# tables of doc/datasheet.md from those runs
+datasheet:
+	tclsh tcl/datasheet.tcl $(DATASHEET_RUNS) doc/datasheet.md
+
+# main curves at tt for the documents, from the datasheet runs
+plots:
+	@test -f $(DATASHEET_RUNS)/commit || { echo "plots: run make datasheet-runs first"; exit 1; }
+	gnuplot -e "sp='$(TT_RUNS)/sp/tt/sparams.txt'; startup='$(TT_RUNS)/startup/tt/startup_current.txt'; \
+	    nf='$(TT_RUNS)/noise/tt/nf.txt'; transistors='$(TT_RUNS)/model/tt/compression.txt'; \
+	    model='$(TT_RUNS)/model/tt/model_compression.txt'" doc/plots/plots.gp
 
 # one bench at tt while designing
 $(BENCHES:%=sim-%): sim-%: netlist layout
@@ -104,6 +129,7 @@ test-tcl:
 	tclsh tests/touchstone.test
 	tclsh tests/model.test
 	tclsh tests/model_fit.test
+	tclsh tests/datasheet.test
 
 test-skrf: touchstone
 	$(PYTHON) tests/skrf_check.py
@@ -121,6 +147,8 @@ clean:
 CROSSINGS_CONFIG := crossings/crossings.toml
 CROSSINGS := $(shell awk '/^\[/ { corner = ($$0 == "[[corner]]") } corner && $$1 == "name" { gsub(/"/, "", $$3); print $$3 }' $(CROSSINGS_CONFIG))
 LOCKED_CORNERS := tt ss_cold ss_hot ff_cold
+comma := ,
+space := $(empty) $(empty)
 
 crossings: netlist layout
 	rm -rf $(CROSSINGS:%=build/crossings/%)

@@ -148,3 +148,107 @@ reached it only through the p-substrate. signoff's LVS takes a net fed only
 through the substrate as open, so the bias ring did not match VSS. The ring
 is now joined in li to the ring of the start-up and enable strip, which is
 strapped to VSS in metal.
+
+Band below its centre with the core extracted
+---------------------------------------------
+
+Lg and Ld were tuned on the schematic core. The drawn core adds about
+50 fF to the gate net and more at the cascode and drain, so with the core
+extracted S11 was least at 2.38 GHz and S21 peaked at 2.36 GHz at tt, and at
+ss_cold S21 fell to 11.8 dB at 2.48 GHz (sp bench, core extracted). Lg was
+lowered from 6.7 nH to 6.45 nH and Ld from 3 nH to 2.8 nH, found with a
+sweep deck around the extracted core. The sp bench then puts the S11 minimum
+at 2.44 GHz and the S21 peak at 2.45 GHz at tt on its 10 MHz grid, and
+ss_cold gives 13.1 dB at 2.48 GHz (``signoff sim`` on commit 80a4520). The
+price is S11 at 2.4 GHz at ff_cold, which moved from -22.2 dB to -16.7 dB
+(``signoff run signoff/lna_core.toml`` on commit 80a4520), because the fast
+corner's resonance now sits above the band centre.
+
+Rollett K lower with the core extracted
+---------------------------------------
+
+The sp bench at tt gave k_min = 1.64 at 9.7 GHz with the core extracted,
+against 4.05 at 5.2 GHz on the schematic, and 1.34 at ff_cold. The pair's
+extracted wiring capacitances on the schematic account for a fall to 3.42
+only. The rest comes from the kit's transistor model, not from the drawing.
+nfet_01v8 is BSIM4 with ``rbodymod = 1``, which gives every device its own
+substrate network of five 50 ohm resistors that do not scale with W or nf.
+The schematic's M1 (nf = 96) and M2 (nf = 48) carry one network each, so
+their junctions reach VSS through about 50 ohm, and that loss damps the
+amplifier near 10 GHz. Extraction writes every finger as its own nf = 1
+device, so the networks are 96 and 48 in parallel (about 0.5 ohm and 1 ohm)
+and the damping is gone.
+
+The cause was found in three attempts by swapping parts of the core netlist
+in the sp bench at tt (``signoff sim`` with a scratch configuration whose
+``netlist`` key pointed at each hand-edited core, coils of commit 2e4397e
+for the last three lines):
+
+=============================================================  =====  =========
+Core netlist                                                   k_min  at
+=============================================================  =====  =========
+Schematic devices, every extracted coupling                    3.42   6.60 GHz
+Extracted devices, no coupling                                 2.74   7.37 GHz
+Extracted pair, schematic rest, every coupling                 1.64   9.69 GHz
+Schematic pair split into nf = 1 fingers, pair wiring added    1.60   10 GHz
+Extracted                                                      1.66   9.76 GHz
+Extracted, one body network per device again                   3.61   6.45 GHz
+Schematic                                                      4.13   5.26 GHz
+=============================================================  =====  =========
+
+The couplings outside the pair (bias, VCAS, Ccas plates, wells) moved k_min
+by 0.02, and the source and drain resistance and the junction areas by less
+than 0.07. Nothing was redrawn. The substrate resistance of the drawn pair
+lies between the two models and is not extracted, so the extracted figure,
+with the least damping, is the one that the rollett_k row holds. With coils
+of Q 12 in place of 10 the extracted core gives k_min = 1.50 at 9.82 GHz at
+ss_hot (1.66 with Q 10), with S21 of 15.3 dB and S11 of -28.9 dB at 2.4 GHz
+(sp bench in a scratch copy, coils of commit 2e4397e).
+
+Start-up peak set by the time step
+----------------------------------
+
+The startup bench ran with a 5 ns maximum step and read the first enable's
+peak at ss_cold as 1.034 times the final current. With 2 ns and 0.5 ns it
+read 1.058 and 1.051, so the figure was the integrator's. Ccas starts empty
+at the first enable, the supply current stays near 0.1 mA for about 250 ns
+and then rises to its peak within about 100 ns, and the step through that
+rise sets the peak. A 1 ns global step was close enough but took 65 s
+against 17 s. The bench now keeps the 5 ns maximum step and adds an
+unloaded step guide that puts a breakpoint every 2 ns for 1 us after each
+judged enable (startup bench, core extracted, commit 2e4397e with the
+guide):
+
+=======  ============  ==============  ==========  =========  ========  ========
+Corner   Guide         peak_en1_ratio  settle_pct  settle_ns  power_mw  Run time
+=======  ============  ==============  ==========  =========  ========  ========
+ss_cold  none (5 ns)   1.03339         0.0856      554.79     4.99675   12.6 s
+ss_cold  2 ns          1.05077         0.00526     554.82     4.99680   25.4 s
+ss_cold  1 ns          1.05022         0.00525     555.00     4.99680   42.2 s
+tt       2 ns          1.00000         0.000175    416.43     8.76267   25.8 s
+tt       1 ns          1.00000         0.000174    416.40     8.76267   40.8 s
+=======  ============  ==============  ==========  =========  ========  ========
+
+Halving the guide moves the peak by 0.05 % at ss_cold and not at all at tt.
+
+Compression staircase misread with a loose step control
+-------------------------------------------------------
+
+The model bench's staircase first capped its step with a sine source on a
+capacitor in place of a pulse train, so that the error control rather than
+breakpoints set the step. It ran five to seven times faster, but at -35 dBm
+it read the gain as -33 dB instead of +15.4 dB, because the error control is
+too loose at small signals. The staircase keeps the pulse-train guide at
+1/64 of the tone period, which agrees with a 1/128 guide within 0.013 dB
+(model bench at tt, core extracted).
+
+Compression gain that remembers the level before
+------------------------------------------------
+
+A level's gain moved by about 0.02 dB when the level before it was 9 dB
+lower rather than 1 dB lower. The staircase therefore climbs in steps of
+1 to 2 dB around the 1 dB point (-35, -25, -19, -15, then -13 to -9 dBm in
+1 dB steps, then -7 to -1 dBm in 2 dB steps). Each level is held for 24
+cycles and read over its last 12, which agrees with a reading over its last
+4 cycles within 0.002 dB at tt and 0.006 dB at ss_cold (model bench, core
+extracted).
