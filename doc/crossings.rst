@@ -74,12 +74,15 @@ read as a pass or as zero. The tests in ``tests/crossings.test`` run under
 Results
 -------
 
-The figures below come from ``make crossings-locked`` followed by
-``make crossings`` on commit 80852e5, with lna_core drawn and extracted
-(``signoff extract`` on build/layout/lna_core.gds) and input_match and tank
-on the schematic. signoff's own files label these runs "schematic" because
-two of the three cells have no layout. Every row is met at every crossing.
-No miss is listed.
+The figures below come from ``make crossings`` on commit 091af84 (the nine
+crossings) and ``make crossings-locked`` on commit f2562e6 (the four
+sign-off corners), with lna_core drawn and extracted (``signoff extract`` on
+build/layout/lna_core.gds) and input_match and tank on the schematic. The
+two commits hold the same circuits and benches, since f2562e6 adds only
+documents, the datasheet script and make targets, and the tree of the
+first run differed from 091af84 only in those files. signoff's own files
+label these runs "schematic" because two of the three cells have no
+layout. Every row is met at every crossing. No miss is listed.
 
 Every figure at every corner (S11, S21, S12 at 2.4 GHz; K and \|Delta\|
 over 0.1 to 10 GHz):
@@ -87,85 +90,85 @@ over 0.1 to 10 GHz):
 ===================  =========  =========  =========  ========  ============  ===========  ==================  ================  ============  ============  =======================  =================  ==================
 Corner               sp.s11_db  sp.s21_db  sp.s12_db  sp.k_min  sp.delta_max  noise.nf_db  startup.settle_pct  startup.power_mw  func.gain_db  fixed.s11_db  startup.startup_gate_mv  startup.settle_ns  startup.peak_ratio
 ===================  =========  =========  =========  ========  ============  ===========  ==================  ================  ============  ============  =======================  =================  ==================
-tt                   -30.331    15.565     -37.347    1.6434    0.9914        2.27         0.058027            8.7623            15.259        -33.755       0.10127                  415.37             1.0006
-ss_cold              -34.452    13.284     -40.768    1.6786    0.9916        2.0287       0.032279            4.9969            12.545        -22.195       0.053165                 554.45             1.0337
-ss_hot               -28.433    13.552     -40.939    1.6306    0.99189       2.8429       0.0146              6.9235            12.821        -27.24        0.0058425                595.52             1.0001
-ff_cold              -22.243    16.283     -36.797    1.3447    0.99069       1.6526       0.024761            11.819            16.536        -22.759       0.75493                  295.61             1.0006
-ss_cold_1v62_rclow   -29.571    15.5       -38.747    1.7504    0.99027       1.8736       0.037516            6.9395            15.719        -29.003       0.049128                 361.1              1.0005
-ss_hot_1v62_rclow    -25.503    15.744     -38.878    1.6952    0.9906        2.6413       0.0087538           9.4967            15.97         -29.322       0.0063266                428.18             1.0001
-ff_hot_1v62_rchigh   -31.477    13.308     -35.984    1.6574    0.99236       2.6746       0.013831            8.7228            12.667        -31.225       0.081584                 526.07             1.0001
-ff_hot_1v62_rclow    -28.897    15.005     -33.49     1.6182    0.99118       2.5077       0.018196            11.945            15.125        -21.843       0.075293                 340.24             1.0002
-ff_cold_1v98_rchigh  -27.635    14.826     -38.925    1.2643    0.99197       1.7411       0.036454            8.6785            14.161        -26.031       0.31008                  484.89             1.0004
-tt_1v62              -31.555    15.271     -37.073    1.7191    0.99143       2.3108       0.016867            7.4564            14.952        -32.07        0.045805                 446.73             1.0002
-tt_1v98              -28.839    15.825     -37.604    1.5815    0.99137       2.2347       0.017373            10.147            15.533        -35.229       0.017942                 401.26             1.0002
-sf_cold_1v62_rchigh  -34.829    13.631     -39.1      1.3249    0.99184       1.947        0.073288            5.2315            12.943        -24.251       0.11428                  527.95             1.0009
-fs_hot_1v62_rclow    -31.712    15.628     -36.342    1.9479    0.99083       2.5631       0.025343            10.383            15.762        -31.929       0.067548                 377.84             1.0004
+tt                   -27.815    15.281     -37.635    1.658     0.99144       2.2514       0.0001747           8.7627            15.384        -28.302       0.0010544                416.43             1
+ss_cold              -32.53     14.138     -39.916    1.7017    0.99166       2.0123       0.0052572           4.9968            13.636        -23.261       4.8676e-06               554.82             1.0508
+ss_hot               -26.538    14.414     -40.079    1.6548    0.99194       2.8252       0.011359            6.9236            13.917        -26.39        0.0039363                594.38             1
+ff_cold              -16.685    15.026     -38.06     1.3587    0.99072       1.6351       4.4779e-06          11.819            15.503        -17.29        0.00018307               300.15             1
+ss_cold_1v62_rclow   -21.2      14.249     -40        1.7696    0.99031       1.8578       7.2513e-06          6.9399            14.726        -20.724       4.8557e-06               379.13             1.0025
+ss_hot_1v62_rclow    -19.702    14.487     -40.138    1.7152    0.99063       2.6236       1.819e-05           9.4969            14.975        -20.73        0.0037701                430.13             1
+ff_hot_1v62_rchigh   -39.238    14.052     -35.248    1.6657    0.99242       2.6534       0.0069366           8.7236            13.627        -31.287       0.076882                 530.38             1
+ff_hot_1v62_rclow    -21.513    14.008     -34.497    1.6245    0.99122       2.4868       1.1092e-05          11.947            14.374        -18.849       0.073838                 346                1
+ff_cold_1v98_rchigh  -23.966    15.517     -38.238    1.2846    0.99202       1.7233       0.0027764           8.6791            15.115        -24.363       0.00022395               487.12             1
+tt_1v62              -29.502    15.021     -37.327    1.7331    0.99147       2.2925       0.00031495          7.4567            15.107        -29.725       0.00072292               451.79             1
+tt_1v98              -26.211    15.51      -37.923    1.5966    0.99142       2.2159       0.00011383          10.148            15.628        -27.132       0.0015503                398.16             1
+sf_cold_1v62_rchigh  -34.042    14.362     -38.372    1.3462    0.9919        1.9297       0.0048642           5.2317            13.939        -28.729       3.6971e-06               536.13             1
+fs_hot_1v62_rclow    -22.327    14.551     -37.423    1.9634    0.99087       2.5437       1.4354e-05          10.384            14.965        -22.291       0.066985                 382.48             1
 ===================  =========  =========  =========  ========  ============  ===========  ==================  ================  ============  ============  =======================  =================  ==================
 
 Worst over the nine crossings:
 
-=======================  =====================  ========  ===================  =========  ============
-Figure                   Limit                  Worst     Corner               Margin     Verdict
-=======================  =====================  ========  ===================  =========  ============
-sp.s11_db                at most -10            -25.503   ss_hot_1v62_rclow    15.503     met
-sp.s21_db                at least 11            13.308    ff_hot_1v62_rchigh   2.3082     met
-sp.s12_db                at most -25            -33.49    ff_hot_1v62_rclow    8.4896     met
-sp.k_min                 at least 1             1.2643    ff_cold_1v98_rchigh  0.26431    met
-sp.delta_max             at most 1              0.99236   ff_hot_1v62_rchigh   0.0076408  met
-noise.nf_db              at most 4.0            2.6746    ff_hot_1v62_rchigh   1.3254     met
-startup.settle_pct       at most 2              0.073288  sf_cold_1v62_rchigh  1.9267     met
-startup.power_mw         at most 12 (tt only)   11.945    ff_hot_1v62_rclow    0.0546     printed only
-func.gain_db             at least 11            12.667    ff_hot_1v62_rchigh   1.6674     met
-fixed.s11_db             at most -10 (printed)  -21.843   ff_hot_1v62_rclow    11.843     printed only
-startup.startup_gate_mv  at most 100            0.31008   ff_cold_1v98_rchigh  99.69      met
-startup.settle_ns        at most 1000           527.95    sf_cold_1v62_rchigh  472.05     met
-startup.peak_ratio       at most 1.5            1.0009    sf_cold_1v62_rchigh  0.49914    met
-=======================  =====================  ========  ===================  =========  ============
+=======================  =====================  =========  ===================  ========  ============
+Figure                   Limit                  Worst      Corner               Margin    Verdict
+=======================  =====================  =========  ===================  ========  ============
+sp.s11_db                at most -10            -19.702    ss_hot_1v62_rclow    9.7023    met
+sp.s21_db                at least 11            14.008     ff_hot_1v62_rclow    3.0084    met
+sp.s12_db                at most -25            -34.497    ff_hot_1v62_rclow    9.4973    met
+sp.k_min                 at least 1             1.2846     ff_cold_1v98_rchigh  0.28464   met
+sp.delta_max             at most 1              0.99242    ff_hot_1v62_rchigh   0.007584  met
+noise.nf_db              at most 4.0            2.6534     ff_hot_1v62_rchigh   1.3466    met
+startup.settle_pct       at most 2              0.0069366  ff_hot_1v62_rchigh   1.9931    met
+startup.power_mw         at most 12 (tt only)   11.947     ff_hot_1v62_rclow    0.0535    printed only
+func.gain_db             at least 11            13.627     ff_hot_1v62_rchigh   2.6267    met
+fixed.s11_db             at most -10 (printed)  -18.849    ff_hot_1v62_rclow    8.8494    printed only
+startup.startup_gate_mv  at most 100            0.076882   ff_hot_1v62_rchigh   99.923    met
+startup.settle_ns        at most 1000           536.13     sf_cold_1v62_rchigh  463.87    met
+startup.peak_ratio       at most 1.5            1.0025     ss_cold_1v62_rclow   0.49754   met
+=======================  =====================  =========  ===================  ========  ============
 
 Worst over all thirteen corners:
 
-=======================  =====================  ========  ===================  =========  ============
-Figure                   Limit                  Worst     Corner               Margin     Verdict
-=======================  =====================  ========  ===================  =========  ============
-sp.s11_db                at most -10            -22.243   ff_cold              12.243     met
-sp.s21_db                at least 11            13.284    ss_cold              2.2841     met
-sp.s12_db                at most -25            -33.49    ff_hot_1v62_rclow    8.4896     met
-sp.k_min                 at least 1             1.2643    ff_cold_1v98_rchigh  0.26431    met
-sp.delta_max             at most 1              0.99236   ff_hot_1v62_rchigh   0.0076408  met
-noise.nf_db              at most 4.0            2.8429    ss_hot               1.1571     met
-startup.settle_pct       at most 2              0.073288  sf_cold_1v62_rchigh  1.9267     met
-startup.power_mw         at most 12 (tt only)   8.7623    tt                   3.2377     met
-func.gain_db             at least 11            12.545    ss_cold              1.5453     met
-fixed.s11_db             at most -10 (printed)  -21.843   ff_hot_1v62_rclow    11.843     printed only
-startup.startup_gate_mv  at most 100            0.75493   ff_cold              99.245     met
-startup.settle_ns        at most 1000           595.52    ss_hot               404.48     met
-startup.peak_ratio       at most 1.5            1.0337    ss_cold              0.46631    met
-=======================  =====================  ========  ===================  =========  ============
+=======================  =====================  ========  ===================  ========  ============
+Figure                   Limit                  Worst     Corner               Margin    Verdict
+=======================  =====================  ========  ===================  ========  ============
+sp.s11_db                at most -10            -16.685   ff_cold              6.685     met
+sp.s21_db                at least 11            14.008    ff_hot_1v62_rclow    3.0084    met
+sp.s12_db                at most -25            -34.497   ff_hot_1v62_rclow    9.4973    met
+sp.k_min                 at least 1             1.2846    ff_cold_1v98_rchigh  0.28464   met
+sp.delta_max             at most 1              0.99242   ff_hot_1v62_rchigh   0.007584  met
+noise.nf_db              at most 4.0            2.8252    ss_hot               1.1748    met
+startup.settle_pct       at most 2              0.011359  ss_hot               1.9886    met
+startup.power_mw         at most 12 (tt only)   8.7627    tt                   3.2373    met
+func.gain_db             at least 11            13.627    ff_hot_1v62_rchigh   2.6267    met
+fixed.s11_db             at most -10 (printed)  -17.29    ff_cold              7.2904    printed only
+startup.startup_gate_mv  at most 100            0.076882  ff_hot_1v62_rchigh   99.923    met
+startup.settle_ns        at most 1000           594.38    ss_hot               405.62    met
+startup.peak_ratio       at most 1.5            1.0508    ss_cold              0.44923   met
+=======================  =====================  ========  ===================  ========  ============
 
 
 Notes on the results
 --------------------
 
-**Match.** The worst S11 of the crossings is -25.5 dB at
-ss_hot_1v62_rclow, and the sign-off corner ff_cold stays the worst of all
-thirteen at -22.2 dB. The sp bench prints Re(Zin) between 46.8 and
-53.7 ohm over the thirteen corners and Im(Zin) between -7.3 and +1.8 ohm.
-ff_cold has both the lowest Re(Zin) and the most negative Im(Zin).
+**Match.** Lg and Ld were retuned on the extracted core so that the band
+is centred at tt (doc/failures.rst), and that moves the fast corners'
+resonance above the band. The worst S11 over all thirteen corners is
+therefore -16.7 dB at ff_cold, where Im(Zin) is -13.6 ohm, and the worst
+crossing is -19.7 dB at ss_hot_1v62_rclow. The sp bench prints Re(Zin)
+between 44.1 and 51.4 ohm over the thirteen corners and Im(Zin) between
+-13.6 and -0.2 ohm.
 
-**Gain.** The least S21 (13.31 dB) and the least transient gain
-(12.67 dB) of the crossings are both at ff_hot_1v62_rchigh. Every corner
-with high resistors and MIM capacitance has S21 between 13.28 and
-14.83 dB, and every corner with low ones between 15.00 and 16.28 dB. A
-larger Rset lowers gm and the larger MIM capacitance tunes the tank lower,
-and these runs do not separate the two.
+**Gain.** The least S21 over the crossings is 14.01 dB at
+ff_hot_1v62_rclow and the least transient gain 13.63 dB at
+ff_hot_1v62_rchigh. Over all thirteen corners S21 at 2.4 GHz stays
+between 14.01 and 15.52 dB, narrower than before the retune (13.28 to
+16.28 dB), because the slow corners' tank now sits nearer 2.4 GHz.
 
-**Stability.** \|Delta\| has the thinnest margin, 0.99236 against 1 at
+**Stability.** \|Delta\| has the thinnest margin, 0.99242 against 1 at
 ff_hot_1v62_rchigh. It peaks at 0.1 GHz at every corner, where both ports
 reflect almost fully, and moves by only 0.002 over all thirteen corners.
-The least K, 1.26 at ff_cold_1v98_rchigh, is near 10 GHz, the top of
-the range. There K depends on the drawn coupling between the cascode node
-and the drain (19.5 fF): an earlier layout with 55 fF gave K below 0 at
-tt (doc/failures.rst).
+The least K, 1.28 at ff_cold_1v98_rchigh, is near 10 GHz, the top of the
+range. The fall of K from the schematic comes from the kit's body network
+per device, which extraction places once per finger (doc/failures.rst).
 
 **Supply power.** The power row binds at tt only. Where the resistors are
 low the loop draws more current, and the highest crossing figure is
@@ -173,10 +176,13 @@ low the loop draws more current, and the highest crossing figure is
 
 **Fixed-current copy.** The copy places the same pair wiring as the drawn
 core (its coupling capacitances, taken from the extraction) and the same
-gate resistance. Over the thirteen corners its Re(Zin) spans 42.6 to
-58.0 ohm against 46.8 to 53.7 ohm for the design, and its worst S11 is
--21.8 dB against -22.2 dB. Its supply current stays within 4.61 to
-4.99 mA, while the design's spans 3.08 to 7.37 mA, because the loop sets
-gm(M1) from 1/Rset. The loop therefore narrows the real part of the match
-to less than half the fixed copy's range, and gains 0.4 dB on the worst
-S11, where the resonance moving sets most of the remaining error.
+gate resistance. Over the thirteen corners its Re(Zin) spans 40.7 to
+55.4 ohm against 44.1 to 51.4 ohm for the design, and its Im(Zin) -11.5 to
++0.4 ohm against -13.6 to -0.2 ohm. Its supply current stays within 4.61
+to 4.99 mA, while the design's spans 3.08 to 7.37 mA, because the loop sets
+gm(M1) from 1/Rset. The loop halves the spread of the real part of the
+match. The worst S11 of both lies at ff_cold and is set by the resonance,
+not by the real part, and there the fixed copy reads -17.3 dB against
+-16.7 dB for the design. The figures of Re(Zin), Im(Zin) and the current
+are read from each run's log (``rezin_ohm``, ``imzin_ohm`` and ``idd_ma``
+of the sp and fixed benches), which the table above does not carry.

@@ -195,15 +195,17 @@ otherwise.
    * - A7
      - S21 peaks below the band at tt and at the slow corners.
      - low
-     - Not done yet. It belongs to the datasheet and the model, which are
-       listed in signoff/pending.
-     - None yet.
+     - Done with C1 on the extracted core. The sp bench prints S11 and S21
+       at 2.40, 2.44 and 2.48 GHz, and the datasheet tabulates them at
+       every corner.
+     - ``sp.s11_2400_db`` to ``sp.s21_2480_db`` at every corner; the
+       datasheet's band table.
    * - A8
      - The supply current spreads 6.9 % (one sigma) over mismatch at tt.
      - low
-     - Not done yet. The spread goes in the datasheet, which is listed in
-       signoff/pending.
-     - None yet.
+     - No circuit change. The datasheet reports the spread over 30 samples
+       at tt, with S21 and NF at the lowest-current sample.
+     - The datasheet's mismatch table (``make datasheet-runs``).
 
 Review of the drawn-core plan
 -----------------------------
@@ -259,3 +261,142 @@ Review of the drawn-core plan
      - The train preconditions a seventh enable that stays on for 2 us and
        is judged like the others. Its peak and settling time are rows.
      - Rows enable_peak and enable_settling_time at every corner.
+
+Review of the drawn core
+------------------------
+
+The landed core was run outside CI with lna_core extracted, at several
+corners, coil qualities, EN drives and time steps. Figures below come from
+``signoff run signoff/sugarmatch.toml`` on commit 091af84 unless a line
+names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 27 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - With the core extracted the band sat low. At tt S11 was least at
+       2.38 GHz and S21 peaked at 2.36 GHz, and at ss_cold S21 fell to
+       11.8 dB at 2.48 GHz.
+     - medium
+     - Lg 6.45 nH (was 6.7 nH) and Ld 2.8 nH (was 3 nH), tuned around the
+       extracted core. At tt the S11 minimum is at 2.44 GHz and the S21
+       peak at 2.45 GHz, and the least S21 from 2.40 to 2.48 GHz is
+       13.04 dB (model bench, ss_cold). The crossings were run again
+       (doc/crossings.rst).
+     - ``sp.s11_min_ghz``, ``sp.s21_peak_ghz`` and the band figures at
+       every corner; row s21_min_db; the datasheet's band table.
+   * - C2
+     - Rollett K fell from 4.05 on the schematic to 1.64 (tt) and 1.34
+       (ff_cold) with the core extracted, for a cause not known.
+     - medium
+     - Found in three recorded attempts, and not a drawing fault. The kit's
+       nfet_01v8 gives every device a 50 ohm body network (BSIM4
+       ``rbodymod = 1``), and extraction writes each finger as a device, so
+       the damping of that network is lost. Nothing was redrawn. k_min is
+       1.36 at ff_cold and 1.50 at ss_hot with coils of Q 12 (doc/failures.rst).
+     - ``sp.k_min`` (row rollett_k) at every corner; the part-swap runs and
+       the Q 12 run in doc/failures.rst.
+   * - C3
+     - The first enable's peak at ss_cold read 1.034 with a 5 ns step and
+       1.051 to 1.058 with finer steps, so the row enable_peak held the
+       integrator's figure.
+     - medium
+     - A step guide puts a breakpoint every 2 ns for 1 us after each judged
+       enable. Halving it moves the peak by 0.05 % (1.0508 against 1.0502,
+       doc/failures.rst). The comment above enable_peak gives the extracted
+       figures.
+     - ``startup.peak_ratio`` (row enable_peak, 1.051 at ss_cold) at every
+       corner.
+   * - C4
+     - Every assembled deck defines the coil subcircuit twice.
+     - low
+     - None needed. Both copies come from build/netlist/coil.spice. The
+       model bench fails on a log that redefines lna_core, input_match or
+       tank, which is where a shadowed cell would matter (M3).
+     - signoff's assembled cells.spice; the model bench's log check.
+   * - C5
+     - The enable time was defined for a fast EN edge only, and the
+       recovery after a short EN-low pulse was not stated.
+     - low
+     - The startup bench also times each enable from EN crossing VDD/2.
+       The datasheet states the EN edge that the figures hold for (1 ns,
+       through 1 kohm) and tabulates the recovery after EN-low intervals
+       of 5 ns to 3 us and after a train of 20 ns pulses.
+     - ``startup.settle_en1_half_ns`` to ``settle_en7_half_ns`` at every
+       corner; the datasheet's enable table.
+   * - C6
+     - The supply current moves with the supply and spreads over mismatch,
+       and no row binds either.
+     - low
+     - No circuit change. The datasheet reports the current at 1.62, 1.8
+       and 1.98 V at tt and ss_cold, and its spread over 30 mismatch
+       samples at tt with S21 and NF at the lowest-current sample.
+     - The datasheet's supply and mismatch tables (``make datasheet-runs``).
+   * - C7
+     - abs(Delta) reads 0.99 at 0.1 GHz at every corner, a margin under
+       0.01.
+     - low
+     - No circuit change. The datasheet explains that the DC blocks make
+       both ports nearly lossless reflections there, with K far above 1.
+     - ``sp.delta_max`` and ``sp.delta_max_freq_ghz`` at every corner; the
+       datasheet's stability table.
+
+Review of the model and datasheet plan
+--------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 27 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M1
+     - Subtracting the source's 4kT0R from an inoise that already holds the
+       added noise alone gives a negative density at every corner.
+     - high
+     - The model bench takes Sv from a .noise run with noiseless port
+       resistors and subtracts nothing. nf_err_db is at most 0.010 dB.
+     - Row nf_err_db (own, at most 0.2 dB) at every corner.
+   * - M2
+     - A noise factor written two ways, and a source made by the same code
+       as the added noise, would hide a factor of 2.
+     - medium
+     - E|n|² = Sv/(2·Ts) in the model. The model's NF is taken against the
+       analytic 2·50·k·T0. The noise test reads a mean abs(out)² of
+       1.597e-9 V² at 0.25 ns and 3.997e-10 V² at 1 ns (expected 1.60e-9
+       and 4.00e-10).
+     - tests/model.test (noise case); row nf_err_db.
+   * - M3
+     - A model deck that includes the schematic core before signoff's
+       netlist fits the model on the schematic.
+     - medium
+     - The decks include $SIGNOFF_HEADER, $SIGNOFF_NETLIST and then
+       spice/sugarmatch_top.spice, which holds no cell. The bench fails on
+       a log that redefines lna_core, input_match or tank.
+     - The model bench at every corner.
+   * - M4
+     - A gain slip in the extraction moved only c3 and the stretch row, and
+       no circuit fault moved a model figure.
+     - medium
+     - Two planted faults: the model's input halved (model_s21_2400 reads
+       6.05 dB) and the tank coil entered as 3.8 nH (s21_min_db reads
+       8.14 dB at ss_cold).
+     - Faults model_input_halved and tank_coil_slip in ``signoff run``.
+   * - M5
+     - With Ts = 1 ns the pole's update errs by up to 0.22 dB, and a test
+       against the continuous H fails correct code.
+     - low
+     - Ts = 0.25 ns by default. The response test compares the model with
+       the discrete response of its own update at six frequencies within
+       0.01 dB and 0.1 degrees.
+     - tests/model.test (response case); rows model_s21_2400 and
+       model_s21_2480 (at most 0.034 dB).
