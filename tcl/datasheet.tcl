@@ -31,16 +31,23 @@ proc datasheet::read_figures {path} {
     return $figures
 }
 
-# The log of one bench at one point of a signoff sim or run folder
-proc datasheet::log_path {folder bench point} {
+# Figures of one bench at one point of a signoff sim or run folder, from
+# its deck's or command's log and from its post step's log where it has one
+proc datasheet::point_figures {folder bench point} {
     set directory [file join $folder spec $bench $point]
-    foreach name {run.log command.log} {
+    set figures {}
+    set found 0
+    foreach name {run.log command.log post.log} {
         set path [file join $directory $name]
         if {[file isfile $path]} {
-            return $path
+            set figures [dict merge $figures [read_figures $path]]
+            incr found
         }
     }
-    error "$directory: no run.log or command.log"
+    if {!$found} {
+        error "$directory: no run.log or command.log"
+    }
+    return $figures
 }
 
 proc datasheet::figure {figures name} {
@@ -56,7 +63,7 @@ proc datasheet::corner_figures {folder benches} {
     set all {}
     foreach bench $benches {
         foreach corner $corners {
-            dict set all $bench $corner [read_figures [log_path $folder $bench $corner]]
+            dict set all $bench $corner [point_figures $folder $bench $corner]
         }
     }
     return $all
@@ -135,13 +142,13 @@ proc datasheet::results_table {all} {
         {Rollett K, least from 0.1 to 10 GHz} {above 1} sp k_min %.3f extracted
         {abs(Delta), greatest from 0.1 to 10 GHz} {below 1} sp delta_max %.4f extracted
         {Noise figure at 2.4 GHz (dB)} {at most 4.0, 3.0 at tt (stretch)} noise nf_db %.2f extracted
-        {Bias current error from 1 us after each enable (%)} {at most 2} startup settle_pct %.3f extracted
+        {Bias current error from 1 us after each enable (%)} {at most 2} startup settle_pct %.2g extracted
         {Supply power (mW)} {at most 12 at tt} startup power_mw %.2f extracted
         {Transducer gain, -30 dBm tone at 2.44 GHz (dB)} {at least 11} func gain_db %.2f extracted
         {Model S21 error at 2.40 GHz (dB)} {at most 0.5} model s21_err_2400_db %.3f {model against extracted}
         {Model S21 error at 2.48 GHz (dB)} {at most 0.5} model s21_err_2480_db %.3f {model against extracted}
         {IIP3 (dBm)} {at least -12 (stretch)} model iip3_dbm %.1f model
-        {Start-up gate at the end of each on interval (mV)} {at most 100 (own row)} startup startup_gate_mv %.2f extracted
+        {Start-up gate at the end of each on interval (mV)} {at most 100 (own row)} startup startup_gate_mv %.2g extracted
         {Time into the 2 % band after each enable (ns)} {at most 1000 (own row)} startup settle_ns %.0f extracted
         {Peak over final supply current after each enable} {at most 1.5 (own row)} startup peak_ratio %.3f extracted
         {Least S21 of the model, 2.40 to 2.48 GHz (dB)} {at least 11 (own row)} model s21_min_db %.2f model
@@ -266,8 +273,8 @@ proc datasheet::mismatch_table {folder samples} {
     set s21 {}
     set nf {}
     for {set sample 1} {$sample <= $samples} {incr sample} {
-        set sp [read_figures [log_path $folder sp tt_sample_$sample]]
-        set noise [read_figures [log_path $folder noise tt_sample_$sample]]
+        set sp [point_figures $folder sp tt_sample_$sample]
+        set noise [point_figures $folder noise tt_sample_$sample]
         lappend idd [figure $sp idd_ma]
         lappend s11 [figure $sp s11_db]
         lappend s21 [figure $sp s21_db]
@@ -293,11 +300,7 @@ proc datasheet::supply_table {folder supplies corners} {
     foreach corner $corners {
         set currents {}
         foreach vdd $supplies {
-            set point [file tail [lindex [glob -nocomplain -directory [file join $folder spec sp] "${corner}*vdd=$vdd"] 0]]
-            if {$point eq ""} {
-                error "$folder: no sp run at $corner with vdd = $vdd"
-            }
-            lappend currents [figure [read_figures [log_path $folder sp $point]] idd_ma]
+            lappend currents [figure [point_figures $folder sp ${corner}_vdd_$vdd] idd_ma]
         }
         set per_percent [sensitivity [lindex $supplies 0] [lindex $currents 0] \
             [lindex $supplies end] [lindex $currents end]]
@@ -344,13 +347,14 @@ proc datasheet::main {arguments} {
     lassign $arguments runs path
     if {[catch {
         puts "datasheet: reading the corner runs"
+        flush stdout
         set all [corner_figures [file join $runs corners] {sp noise startup func fixed model}]
         set commit [string trim [read [set chan [open [file join $runs commit] r]]]]
         close $chan
 
         puts "datasheet: reading the mismatch, supply and area runs"
         set tables [dict create \
-            commit "Made by \`make datasheet\` on commit $commit." \
+            commit "These tables come from \`make datasheet-runs\` and \`make datasheet\` on commit $commit." \
             results [results_table $all] \
             band [band_table $all] \
             bias [bias_table $all] \

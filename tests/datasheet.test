@@ -32,6 +32,15 @@ test read-missing {a missing log fails} -body {
     datasheet::read_figures [file join $cases missing.log]
 } -returnCodes error -match glob -result {*no such file}
 
+test point-merged {a deck's figures and its post step's figures together} -body {
+    set figures [datasheet::point_figures [file join $cases runs] sp tt]
+    lmap name {idd_ma s11_db k_min delta_max} {dict get $figures $name}
+} -result {4.868 -27.8 1.658 0.9914}
+
+test point-missing {a point that was not run fails} -body {
+    datasheet::point_figures [file join $cases runs] sp ss_cold
+} -returnCodes error -match glob -result {*no run.log or command.log}
+
 test figure-missing {a figure that a bench did not print fails} -body {
     datasheet::figure {idd_ma 4.9} nf_db
 } -returnCodes error -result {no figure nf_db}

@@ -245,6 +245,31 @@ test tb-enable {delay and supply currents} -body {
         [mismatch model_idd_off_ma [figure model_idd_off_ma] [dict get $params IDD_OFF_MA] 1e-12]
 } -result {}
 
+# The committed tt set, placed as a user places it
+test tt-params {model/sugarmatch_tt.svh compiles with no warning and its S21 is its own} -body {
+    set tt_dir [file join $scratch tt]
+    file mkdir $tt_dir
+    set tt_file [file normalize model/sugarmatch_tt.svh]
+    file copy -force $tt_file [file join $tt_dir sugarmatch_params.svh]
+    set tt_params {}
+    set chan [open $tt_file r]
+    foreach {-> name value} [regexp -all -inline {\.(\w+)\(([^)]*)\)} [read $chan]] {
+        dict set tt_params $name $value
+    }
+    close $chan
+
+    puts "model: compiling the measurement bench with model/sugarmatch_tt.svh"
+    set compiled [compile $tt_dir model_tb.vvp [list $model [file normalize model/sugarmatch_tb.sv]]]
+    if {$compiled ne {0 {}}} {
+        return "compile: $compiled"
+    }
+    lassign [run_in $tt_dir vvp -n model_tb.vvp] status text
+    if {$status != 0 || ![regexp -line {^model_s21_2440_db = (\S+)$} $text -> gain]} {
+        return "run failed with status $status"
+    }
+    mismatch "S21 at 2440 MHz" $gain [db20 [discrete_response $tt_params 0]] 0.001
+} -result {}
+
 # Summary
 set passed $tcltest::numTests(Passed)
 set failed $tcltest::numTests(Failed)
