@@ -161,28 +161,31 @@ proc datasheet::results_table {all} {
     table $header $rows
 }
 
-proc datasheet::band_table {all} {
+# A table of figures at every corner, one row a {label bench name format}
+proc datasheet::corner_table {all first specs} {
     variable corners
     set rows {}
-    foreach {label name format} {
-        {S11 at 2.40 GHz (dB)} s11_2400_db %.1f
-        {S11 at 2.44 GHz (dB)} s11_2440_db %.1f
-        {S11 at 2.48 GHz (dB)} s11_2480_db %.1f
-        {S21 at 2.40 GHz (dB)} s21_2400_db %.2f
-        {S21 at 2.44 GHz (dB)} s21_2440_db %.2f
-        {S21 at 2.48 GHz (dB)} s21_2480_db %.2f
-        {Least S11, 2 to 3 GHz (GHz)} s11_min_ghz %.2f
-        {Greatest S21, 2 to 3 GHz (GHz)} s21_peak_ghz %.2f
-    } {
-        lappend rows [corner_row $all $label sp $name $format]
+    foreach {label bench name format} $specs {
+        lappend rows [corner_row $all $label $bench $name $format]
     }
-    table [list Figure {*}$corners] $rows
+    table [list $first {*}$corners] $rows
+}
+
+proc datasheet::band_table {all} {
+    corner_table $all Figure {
+        {S11 at 2.40 GHz (dB)} sp s11_2400_db %.1f
+        {S11 at 2.44 GHz (dB)} sp s11_2440_db %.1f
+        {S11 at 2.48 GHz (dB)} sp s11_2480_db %.1f
+        {S21 at 2.40 GHz (dB)} sp s21_2400_db %.2f
+        {S21 at 2.44 GHz (dB)} sp s21_2440_db %.2f
+        {S21 at 2.48 GHz (dB)} sp s21_2480_db %.2f
+        {Least S11, 2 to 3 GHz (GHz)} sp s11_min_ghz %.2f
+        {Greatest S21, 2 to 3 GHz (GHz)} sp s21_peak_ghz %.2f
+    }
 }
 
 proc datasheet::bias_table {all} {
-    variable corners
-    set rows {}
-    foreach {label bench name format} {
+    corner_table $all Figure {
         {Re(Zin) at 2.4 GHz, constant-gm (ohm)} sp rezin_ohm %.1f
         {Re(Zin) at 2.4 GHz, fixed current (ohm)} fixed rezin_ohm %.1f
         {Im(Zin) at 2.4 GHz, constant-gm (ohm)} sp imzin_ohm %.1f
@@ -191,79 +194,56 @@ proc datasheet::bias_table {all} {
         {S11 at 2.4 GHz, fixed current (dB)} fixed s11_db %.1f
         {Supply current, constant-gm (mA)} sp idd_ma %.2f
         {Supply current, fixed current (mA)} fixed idd_ma %.2f
-    } {
-        lappend rows [corner_row $all $label $bench $name $format]
     }
-    table [list Figure {*}$corners] $rows
 }
 
 proc datasheet::stability_table {all} {
-    variable corners
-    set rows {}
-    foreach {label name format} {
-        {Least K} k_min %.3f
-        {at (GHz)} k_min_freq_ghz %.2f
-        {Greatest abs(Delta)} delta_max %.4f
-        {at (GHz)} delta_max_freq_ghz %.2f
-    } {
-        lappend rows [corner_row $all $label sp $name $format]
+    corner_table $all Figure {
+        {Least K} sp k_min %.3f
+        {at (GHz)} sp k_min_freq_ghz %.2f
+        {Greatest abs(Delta)} sp delta_max %.4f
+        {at (GHz)} sp delta_max_freq_ghz %.2f
     }
-    table [list Figure {*}$corners] $rows
 }
 
 proc datasheet::enable_table {all} {
-    variable corners
-    set rows {}
-    foreach {label name format} {
-        {First enable after power-up} settle_en1_half_ns %.0f
-        {After 3 us off} settle_en2_half_ns %.0f
-        {After 5 ns off} settle_en3_half_ns %.0f
-        {After 20 ns off} settle_en4_half_ns %.0f
-        {After 100 ns off} settle_en5_half_ns %.0f
-        {After 1 us off} settle_en6_half_ns %.0f
-        {After ten 20 ns EN-low pulses} settle_en7_half_ns %.0f
-    } {
-        lappend rows [corner_row $all "$label (ns)" startup $name $format]
+    corner_table $all {Time into the 2 % band from EN crossing VDD/2} {
+        {First enable after power-up (ns)} startup settle_en1_half_ns %.0f
+        {After 3 us off (ns)} startup settle_en2_half_ns %.0f
+        {After 5 ns off (ns)} startup settle_en3_half_ns %.0f
+        {After 20 ns off (ns)} startup settle_en4_half_ns %.0f
+        {After 100 ns off (ns)} startup settle_en5_half_ns %.0f
+        {After 1 us off (ns)} startup settle_en6_half_ns %.0f
+        {After ten 20 ns EN-low pulses (ns)} startup settle_en7_half_ns %.0f
+        {Peak over final supply current, worst enable} startup peak_ratio %.3f
+        {Supply current with EN low (uA)} startup off_ua %.4f
     }
-    lappend rows [corner_row $all {Peak over final supply current, worst enable} startup peak_ratio %.3f]
-    lappend rows [corner_row $all {Supply current with EN low (uA)} startup off_ua %.4f]
-    table [list {Time into the 2 % band from EN crossing VDD/2} {*}$corners] $rows
 }
 
 proc datasheet::model_table {all} {
-    variable corners
-    set rows {}
-    foreach {label name format} {
-        {Gain abs(A) (dB)} gain_db %.2f
-        {Gain phase (degrees)} gain_deg %.1f
-        {Pole centre (MHz)} centre_mhz %.1f
-        {Pole half bandwidth B (MHz)} half_bw_mhz %.1f
-        {Worst pole fit error, 2.40 to 2.48 GHz (dB)} pole_err_db %.3f
-        {Gain with EN low (dB)} off_db %.1f
-        {Added noise, EMF referred (nV/rtHz)} noise_nv %.3f
-        {Cubic coefficient c3 (1/V^2)} c3 %.2f
-        {Enable delay (ns)} delay_ns %.0f
-        {Supply current, on (mA)} idd_on_ma %.3f
-        {Supply current, off (uA)} idd_off_ua %.4f
-    } {
-        lappend rows [corner_row $all $label model $name $format]
+    corner_table $all Parameter {
+        {Gain abs(A) (dB)} model gain_db %.2f
+        {Gain phase (degrees)} model gain_deg %.1f
+        {Pole centre (MHz)} model centre_mhz %.1f
+        {Pole half bandwidth B (MHz)} model half_bw_mhz %.1f
+        {Worst pole fit error, 2.40 to 2.48 GHz (dB)} model pole_err_db %.3f
+        {Gain with EN low (dB)} model off_db %.1f
+        {Added noise, EMF referred (nV/rtHz)} model noise_nv %.3f
+        {Cubic coefficient c3 (1/V^2)} model c3 %.2f
+        {Enable delay (ns)} model delay_ns %.0f
+        {Supply current, on (mA)} model idd_on_ma %.3f
+        {Supply current, off (uA)} model idd_off_ua %.4f
     }
-    table [list Parameter {*}$corners] $rows
 }
 
 proc datasheet::linearity_table {all} {
-    variable corners
-    set rows {}
-    foreach {label name format} {
-        {Input P1dB at 2.44 GHz, extracted (dBm)} p1db_dbm %.1f
-        {Input P1dB at 2.44 GHz, model (dBm)} model_p1db_dbm %.1f
-        {IIP3, model (dBm)} model_iip3_dbm %.1f
-        {NF at 2.44 GHz, extracted (dB)} nf_db %.2f
-        {NF at 2.44 GHz, model (dB)} model_nf_db %.2f
-    } {
-        lappend rows [corner_row $all $label model $name $format]
+    corner_table $all Figure {
+        {Input P1dB at 2.44 GHz, extracted (dBm)} model p1db_dbm %.1f
+        {Input P1dB at 2.44 GHz, model (dBm)} model model_p1db_dbm %.1f
+        {IIP3, model (dBm)} model model_iip3_dbm %.1f
+        {NF at 2.44 GHz, extracted (dB)} model nf_db %.2f
+        {NF at 2.44 GHz, model (dB)} model model_nf_db %.2f
     }
-    table [list Figure {*}$corners] $rows
 }
 
 # Mismatch at tt: every sample of sp and noise, matched by seed

@@ -88,6 +88,19 @@ test table-form {a header, its rule and one line a row} -body {
     datasheet::table {A B} {{1 2} {3 4}}
 } -result "| A | B |\n|---|---|\n| 1 | 2 |\n| 3 | 4 |"
 
+# Unequal values at each corner, so that swapped columns show
+set all {
+    sp {tt {s11_db -27.8} ss_cold {s11_db -32.5} ss_hot {s11_db -26.5} ff_cold {s11_db -16.7}}
+}
+
+test corner-table {one column a corner, in the order tt, ss_cold, ss_hot, ff_cold} -body {
+    datasheet::corner_table $all Figure {{S11 (dB)} sp s11_db %.1f}
+} -result "| Figure | tt | ss_cold | ss_hot | ff_cold |\n|---|---|---|---|---|\n| S11 (dB) | -27.8 | -32.5 | -26.5 | -16.7 |"
+
+test corner-table-missing {a figure missing at one corner fails} -body {
+    datasheet::corner_table $all Figure {{S21 (dB)} sp s21_db %.2f}
+} -returnCodes error -result {no figure s21_db}
+
 test fill-markers {the text between the markers is replaced, the rest kept} -body {
     set chan [open [file join $cases sheet.md] r]
     set text [read $chan]
