@@ -147,9 +147,7 @@ clean:
 # crossings outside CI, at most two simulations at once
 CROSSINGS_CONFIG := crossings/crossings.toml
 CROSSINGS := $(shell awk '/^\[/ { corner = ($$0 == "[[corner]]") } corner && $$1 == "name" { gsub(/"/, "", $$3); print $$3 }' $(CROSSINGS_CONFIG))
-LOCKED_CORNERS := tt ss_cold ss_hot ff_cold
-comma := ,
-space := $(empty) $(empty)
+LOCKED_CORNERS := $(CORNERS)
 
 crossings: netlist layout
 	rm -rf $(CROSSINGS:%=build/crossings/%)

@@ -5,7 +5,8 @@ inductive source degeneration, for the Bluetooth receiver of a low-power radio
 SoC on SKY130. Its input stays matched to 50 ohm over process, supply,
 temperature and extraction. In the degenerated stage Re(Zin) = gm·Ls/Cgs,
 and a constant-gm bias sets the gm of the input device from a res_high_po
-resistor instead of from mobility and threshold.
+resistor instead of from mobility and threshold. The datasheet,
+doc/datasheet.md, gives every figure at every corner for placing the IP.
 
 ```
  VDD ───────────────┬───────────────────────────── tank ──┐
@@ -40,74 +41,83 @@ than with a fixed current. What the loop narrows is the real part of the
 input impedance. The table compares the design with a copy of the same LNA
 biased from a fixed current (sugarmatch_fixed, which places the same pair
 wiring, taken from the extracted core, and the same gate resistance). Both
-come from `make crossings-locked` and `make crossings` (13 corners, the
-four sign-off corners and nine crossings) on commit 80852e5, with the core
-extracted. See doc/crossings.rst.
+come from `make crossings` on commit 091af84 and `make crossings-locked` on
+commit f2562e6 (13 corners, the four sign-off corners and nine crossings,
+the same circuits on both commits), with the core extracted. See
+doc/crossings.rst.
 
 | Figure over 13 corners | Constant-gm bias | Fixed current |
 |---|---|---|
-| Re(Zin) at 2.4 GHz | 46.8 to 53.7 ohm | 42.6 to 58.0 ohm |
-| Im(Zin) at 2.4 GHz | -7.3 to +1.8 ohm | -5.5 to +2.7 ohm |
-| Worst S11 at 2.4 GHz | -22.2 dB (ff_cold) | -21.8 dB (ff_hot_1v62_rclow) |
+| Re(Zin) at 2.4 GHz | 44.1 to 51.4 ohm | 40.7 to 55.4 ohm |
+| Im(Zin) at 2.4 GHz | -13.6 to -0.2 ohm | -11.5 to +0.4 ohm |
+| Worst S11 at 2.4 GHz | -16.7 dB (ff_cold) | -17.3 dB (ff_cold) |
 | Supply current | 3.08 to 7.37 mA | 4.61 to 4.99 mA |
 
-The loop halves the spread of Re(Zin) and gains 0.4 dB on the worst S11.
-The rest of the S11 error is the input resonance moving with the MIM and
-gate capacitance, which no bias removes.
+The loop halves the spread of Re(Zin). The worst S11 of both copies lies at
+ff_cold, where the input resonance has moved above the band with the MIM
+and gate capacitance, which no bias removes. There the fixed copy reads
+0.6 dB better, so the loop buys no margin on the worst S11 of these
+corners.
 
 ## Results
 
 Every locked row of the specification is met at tt, ss_cold, ss_hot and
-ff_cold with the core drawn and extracted, except the two rows of the
-behavioural model, which is not built yet. The extracted column comes from
-`signoff run signoff/sugarmatch.toml` on commit cbb9e64, with lna_core
-extracted from build/layout/lna_core.gds and input_match and tank on their
-schematics. signoff labels these rows "met on the schematic" because two of
-the three cells have no layout, while its note names only input_match and
-tank as simulated from SPICE. The schematic column comes from
-`signoff sim signoff/sugarmatch.toml BENCH --corner C --schematic
---samples 0` for each bench and corner on the same commit, with the mismatch
-row from `signoff sim ... sp --corner tt --schematic`. The core's schematic
-holds kit devices only and no wire loads. Each cell gives the worst of the
-four corners and where it occurs.
+ff_cold with the core drawn and extracted, and so is every row of the
+project's own. The extracted column comes from `signoff run
+signoff/sugarmatch.toml` on commit 091af84, which ends SIGNOFF PASS, with
+lna_core extracted from build/layout/lna_core.gds and input_match and tank
+on their schematics (signoff labels these rows "met on the schematic"
+because two of the three cells have no layout). The schematic column comes
+from `signoff sim signoff/sugarmatch.toml sp noise startup func --corner
+tt,ss_cold,ss_hot,ff_cold --schematic` on commit 7229af8, which holds the
+same circuits and benches. Lg and Ld are tuned on the extracted core, so the
+schematic's band sits higher. Each cell gives the worst of the four corners
+and where it occurs. The model rows exist only on the extracted circuit.
 
 | Figure | Limit | Schematic | Extracted core |
 |---|---|---|---|
-| S11 at 2.4 GHz | at most -10 dB | -16.9 dB (ff_cold) | -22.2 dB (ff_cold) |
-| S11 over 10 mismatch samples | at most -10 dB | -20.7 dB (tt) | -26.1 dB (tt) |
-| S21 at 2.4 GHz | at least 11 dB | 13.8 dB (ss_cold) | 13.3 dB (ss_cold) |
-| S12 at 2.4 GHz | at most -25 dB | -37.6 dB (ff_cold) | -36.8 dB (ff_cold) |
-| Rollett K, least from 0.1 to 10 GHz | above 1 | 2.83 (ff_cold) | 1.34 (ff_cold) |
+| S11 at 2.4 GHz | at most -10 dB | -13.7 dB (ff_cold) | -16.7 dB (ff_cold) |
+| S11 over 10 mismatch samples at tt | at most -10 dB | -18.7 dB | -26.3 dB |
+| S21 at 2.4 GHz | at least 11 dB | 14.5 dB (ss_cold) | 14.1 dB (ss_cold) |
+| S12 at 2.4 GHz | at most -25 dB | -38.4 dB (tt) | -37.6 dB (tt) |
+| Rollett K, least from 0.1 to 10 GHz | above 1 | 2.87 (ff_cold) | 1.36 (ff_cold) |
 | abs(Delta), greatest from 0.1 to 10 GHz | below 1 | 0.9919 (ss_hot) | 0.9919 (ss_hot) |
-| Noise figure at 2.4 GHz | at most 4.0 dB | 2.79 dB (ss_hot) | 2.84 dB (ss_hot) |
-| Noise figure at tt (stretch) | at most 3.0 dB | 2.26 dB | 2.27 dB |
-| Bias current error from 1 us after each enable | at most 2 % | 0.035 % (ss_cold) | 0.058 % (tt) |
+| Noise figure at 2.4 GHz | at most 4.0 dB | 2.78 dB (ss_hot) | 2.83 dB (ss_hot) |
+| Noise figure at tt (stretch) | at most 3.0 dB | 2.24 dB | 2.25 dB |
+| Bias current error from 1 us after each enable | at most 2 % | 0.011 % (ss_hot) | 0.011 % (ss_hot) |
 | Supply power at tt | at most 12 mW | 8.84 mW | 8.76 mW |
-| Transducer gain of a -30 dBm 2.44 GHz tone | at least 11 dB | 13.1 dB (ss_cold) | 12.5 dB (ss_cold) |
-| Start-up gate at the end of every on interval (own row) | at most 100 mV | 3.5 mV (ff_cold) | 0.75 mV (ff_cold) |
-| Time into the 2 % band after each enable (own row) | at most 1000 ns | 589 ns (ss_hot) | 596 ns (ss_hot) |
-| Peak supply current over its final value (own row) | at most 1.5 | 1.0006 (ff_cold) | 1.034 (ss_cold) |
-| S11 of the fixed-current copy (printed only) | | -22.2 dB (ss_cold) | -22.2 dB (ss_cold), schematic copy |
+| Transducer gain of a -30 dBm 2.44 GHz tone | at least 11 dB | 14.1 dB (ss_cold) | 13.6 dB (ss_cold) |
+| Model S21 error at 2.40 GHz | at most 0.5 dB | | 0.034 dB (ss_cold) |
+| Model S21 error at 2.48 GHz | at most 0.5 dB | | 0.031 dB (tt) |
+| IIP3 on the model (stretch) | at least -12 dBm | | -3.2 dBm (ss_cold) |
+| Start-up gate at the end of every on interval (own row) | at most 100 mV | 0.0044 mV (ss_hot) | 0.0039 mV (ss_hot) |
+| Time into the 2 % band after each enable (own row) | at most 1000 ns | 593 ns (ss_hot) | 594 ns (ss_hot) |
+| Peak supply current over its final value (own row) | at most 1.5 | 1.0003 (ss_cold) | 1.051 (ss_cold) |
+| Least S21 of the model, 2.40 to 2.48 GHz (own row) | at least 11 dB | | 13.04 dB (ss_cold) |
+| Model NF error at 2.44 GHz (own row) | at most 0.2 dB | | 0.010 dB (ss_hot) |
+| Model enable delay error (own row) | at most 2 ns | | 0.18 ns (ss_cold) |
+| S11 of the fixed-current copy (printed only) | | | -17.3 dB (ff_cold), schematic copy |
 
-The fixed-current copy is always a schematic, so its two columns are the
-same run of the same netlist. The peak of 1.034 at ss_cold on the extracted
-core is the first enable after power-up, when Ccas starts empty.
+The peak of 1.051 at ss_cold on the extracted core is the first enable
+after power-up, when Ccas starts empty. doc/datasheet.md gives every figure
+at every corner, the band edges, the mismatch and supply spread of the
+current, the enable times and the model's parameters.
 
 ![S-parameters at tt](doc/plots/sparams_tt.png)
 
 ![Supply current through power-up and re-enables](doc/plots/startup_tt.png)
 
-The plots are made by `make plots` (gnuplot, from the sp and startup benches
-at tt with the core extracted). The startup bench powers up, enables, and
-then re-enables after EN-low intervals of 3 us, 5 ns, 20 ns, 100 ns and
-1 us, and after a train of ten 20 ns EN-low pulses 200 ns apart.
+The plots are made by `make plots` (gnuplot) from the runs of `make
+datasheet-runs` at tt with the core extracted. The startup bench powers up,
+enables, and then re-enables after EN-low intervals of 3 us, 5 ns, 20 ns,
+100 ns and 1 us, and after a train of ten 20 ns EN-low pulses 200 ns apart.
 
 ## Drawn core
 
 The core (input pair, cascode, bias loop with its replica, start-up and
 enable) is drawn by layout/lna_core.tcl, a Magic script that places the
 kit's device generators and paints the wires. `signoff run
-signoff/lna_core.toml` on commit cbb9e64 ends SIGNOFF PASS: zero errors in
+signoff/lna_core.toml` on commit 98dbfe3 ends SIGNOFF PASS: zero errors in
 the kit's KLayout deck and in Magic's full rules, an LVS match, the
 capacitance extraction, and S11 at 2.4 GHz with the core extracted at every
 corner. The core takes 5956 um² (lna_core.area_um2 from that run, about
@@ -128,36 +138,75 @@ The extracted GATE net carries 49.9 fF, of which the route adds about
 26 fF. The cascode node MID carries 157 fF, mostly to M1's source strap.
 M1's poly gate resistance (5.6 ohm) is simulated as an estimate in
 spice/pair_estimates.spice, because the kit's model and the
-capacitance-only extraction both leave it out.
+capacitance-only extraction both leave it out. Rollett K is lower with the
+core extracted than on the schematic because the kit's transistor model
+gives every device its own 50 ohm body network, which extraction places
+once per finger (doc/failures.rst).
+
+## Behavioural model
+
+model/sugarmatch_rnm.sv is a real-number SystemVerilog model of the whole
+LNA for your chip's simulations. It works on complex envelopes around
+2.44 GHz, sampled every TS (0.25 ns by default), and covers the gain with
+one complex pole fitted over 2.40 to 2.48 GHz, the gain with EN low, the
+added noise referred to the source, a cubic compression clamped at its
+peak, the enable delay and the supply current. Its ports carry the incident
+wave at RFIN and the wave delivered into 50 ohm at RFOUT in peak volts, so
+that S21 = out/in. It runs in Icarus (`iverilog -g2012`) with no warning
+under `-Wall`.
+
+```systemverilog
+sugarmatch_rnm #(
+`include "sugarmatch_tt.svh"
+) lna (.en(en), .in_re(in_re), .in_im(in_im),
+       .out_re(out_re), .out_im(out_im), .idd_ma(idd_ma));
+```
+
+model/sugarmatch_tt.svh is the parameter set at tt, generated by `make
+model-params`. The model bench, `signoff sim signoff/sugarmatch.toml model
+--corner C`, regenerates the set at any corner from the extracted circuit:
+model/extract.tcl runs sp with EN high and low, .noise with noiseless port
+resistors, and one transient with the power-up and a staircase of tone
+levels, fits the terms, writes sugarmatch_params.svh into its run folder,
+runs the model on model/sugarmatch_tb.sv in Icarus and prints the model's
+agreement with the transistors. Full linearity (IIP3) is taken on the
+model. The datasheet gives the parameters at every corner.
+
+sugarmatch has no control logic (EN is a pin), so it has no logic bench,
+no OpenROAD flow and no logic fault.
 
 ## Commands
 
 ```
-make              # netlists, the layout, every bench at tt, and the results table
-make test         # Tcl tests, the scikit-rf cross-check, and signoff run on both configurations
-make layout       # build/layout/lna_core.gds from layout/lna_core.tcl
-make layout-plot  # doc/plots/lna_core_layout.png from the GDS
-make crossings    # every bench at the nine crossings, outside CI (doc/crossings.rst)
-make plots        # doc/plots/sparams_tt.png and startup_tt.png
+make                 # netlists, the layout, every bench at tt, and the results table
+make test            # Tcl and model tests, Touchstone files and the scikit-rf check, signoff run on both configurations
+make layout          # build/layout/lna_core.gds from layout/lna_core.tcl
+make layout-plot     # doc/plots/lna_core_layout.png from the GDS
+make touchstone      # build/touchstone/sugarmatch_CORNER.s2p, the extracted S-parameters of each corner
+make model-params    # model/sugarmatch_tt.svh from a fresh run of the model bench at tt
+make crossings       # every bench at the nine crossings, outside CI (doc/crossings.rst)
+make datasheet-runs  # the runs behind the datasheet, outside CI
+make datasheet       # the tables of doc/datasheet.md from those runs
+make plots           # the plots of doc/plots from those runs
 ```
 
 `make netlist` writes the netlists of the xschem leaves into build/netlist,
-`make sim-BENCH` runs one bench at tt, and `make sim-op` prints the loop's
-operating point (gm(Ma)·Rset, leg currents) from the schematic, since it
-reads devices by name. The CI script .ci/run installs what it needs and
-runs `make test`. Its last full run, on a fresh clone of commit 6c9060d with an empty HOME on 8 cores, took 81 s of wall time (1 min 21 s).
+`make sim-BENCH` runs one bench at tt (`make sim-model` the model bench),
+and `make sim-op` prints the loop's operating point (gm(Ma)·Rset, leg
+currents) from the schematic, since it reads devices by name. The CI script
+.ci/run installs what it needs and runs `make test`. CI_TIME_LINE
 
 ## Tools
 
-The project needs ngspice 45, xschem, Magic, netgen, KLayout, Tcl 8.6,
-Python 3 with scikit-rf (in the venv build/venv that .ci/run makes), the
-SKY130 kit under `$PDK_ROOT`, gnuplot for the plots, and `signoff`, the
-sign-off command. `signoff run` holds every bench to the specification's
-locked rows at tt, ss_cold, ss_hot and ff_cold, with a fixed-seed mismatch
-run for S11, and checks the drawn core's DRC, LVS and extraction. Only its
-last line SIGNOFF PASS is signed off. signoff/lna_core.toml ends SIGNOFF
-PASS. signoff/sugarmatch.toml ends SIGNOFF OPEN, and signoff/pending lists
-what is still open, with its reason.
+The project needs ngspice 45, xschem, Magic, netgen, KLayout, Icarus
+Verilog 13, Tcl 8.6, Python 3 with scikit-rf (in the venv build/venv that
+.ci/run makes), the SKY130 kit under `$PDK_ROOT`, gnuplot for the plots,
+and `signoff`, the sign-off command. `signoff run` holds every bench to the
+specification's locked rows at tt, ss_cold, ss_hot and ff_cold, with a
+fixed-seed mismatch run for S11, runs the planted faults, and checks the
+drawn core's DRC, LVS and extraction. Only its last line SIGNOFF PASS is
+signed off. Both signoff/lna_core.toml and signoff/sugarmatch.toml end
+SIGNOFF PASS, and signoff/pending is empty.
 
 ## Blocks and ports
 
@@ -167,16 +216,19 @@ what is still open, with its reason.
 | cgm_bias | xschem/cgm_bias.sch | constant-gm loop, Rset, Rfeed, Ccas |
 | startup | xschem/startup.sch | start-up of the loop, gated by EN |
 | enable | xschem/enable.sch | EN inverter and the power-down switches |
-| input_match | xschem/input_match.sch | Cdc (cap_mim_m3_1), Lg and Ls |
-| tank | xschem/tank.sch | Ld, the C1 and C2 tap, supply decoupling |
+| input_match | xschem/input_match.sch | Cdc (cap_mim_m3_1), Lg (6.45 nH) and Ls (0.7 nH) |
+| tank | xschem/tank.sch | Ld (2.8 nH), the C1 and C2 tap, supply decoupling |
 | coil | xschem/coil.sch | ideal L with the series R that gives Q = 10 at 2.4 GHz |
 | fixed_bias | xschem/fixed_bias.sch | replica legs and Rfeed fed from outside currents |
 | lna_core | spice/lna_core.spice, layout/lna_core.tcl | lna_pair, cgm_bias, startup, enable (the drawn core) |
 | pair estimates | spice/pair_estimates.spice | M1's gate resistance for both tops, the pair's extracted wiring for the fixed copy |
-| sugarmatch | spice/sugarmatch.spice | lna_core, input_match, tank, estimated routes to the coils |
+| sugarmatch | spice/sugarmatch.spice, spice/sugarmatch_top.spice | the cells, and the top with the estimated routes to the coils |
 | sugarmatch_fixed | spice/sugarmatch_fixed.spice | the same LNA biased by fixed_bias |
+| model | model/sugarmatch_rnm.sv | the behavioural model |
 
-The sheets are the sources. Edit them in xschem.
+The sheets are the sources. Edit them in xschem. spice/sugarmatch_top.spice
+holds no cell of its own, so that the model bench can place it after
+signoff's netlist of the cells.
 
 | Port | Direction | Description |
 |---|---|---|
@@ -189,27 +241,34 @@ The sheets are the sources. Edit them in xschem.
 
 | Bench | Deck | Prints |
 |---|---|---|
-| sp | benches/sp.spice | s11_db, s21_db, s12_db, s22_db at 2.4 GHz, Re and Im of Zin, headroom; k_min and delta_max from tcl/stability.tcl |
-| noise | benches/noise.spice | nf_db, with the source referred to 290 K at every corner |
-| startup | benches/startup.spice | settle_pct, settle_ns and peak_ratio over seven judged enables, power_mw, off_ua, startup_gate_mv, vg90_ns |
+| sp | benches/sp.spice | s11_db, s21_db, s12_db, s22_db at 2.4 GHz, S11 and S21 at 2.40, 2.44 and 2.48 GHz, the frequencies of the least S11 and greatest S21, Re and Im of Zin, headroom; k_min and delta_max from tcl/stability.tcl |
+| noise | benches/noise.spice | nf_db at 2.4 GHz, with the source referred to 290 K at every corner, and NF from 2.2 to 2.6 GHz for the plot |
+| startup | benches/startup.spice | settle_pct, settle_ns and peak_ratio over seven judged enables, each enable's entry time from its edge and from EN crossing VDD/2, power_mw, off_ua, startup_gate_mv, vg90_ns |
 | func | benches/func.spice | gain_db of a -30 dBm 2.44 GHz tone after power-up |
 | fixed | benches/fixed.spice | s11_db, Re and Im of Zin of the fixed-current copy |
+| model | model/extract.tcl (a command) | s21_err_2400_db, s21_err_2480_db, iip3_dbm, s21_min_db, nf_err_db, delay_err_ns, the fitted parameters and the transistors' figures beside them |
 | op | benches/op.spice | gm(Ma)·Rset and leg currents, schematic only, binds no row |
 
 The benches probe only VG, VCAS and KICK inside the core, which are nets of
 lna_core and labelled in the layout's top cell, so they run unchanged on the
-extracted core.
+extracted core. The startup bench caps its time step with a step guide for
+1 us after each judged enable, so that the first enable's peak does not
+depend on the integrator (doc/failures.rst).
 
 ## Planted faults
 
 Each fault is a patch in tests/faults that `signoff run` applies to a copy,
-rebuilds, and must see fail.
+rebuilds, and must see fail. All five were caught in the runs named under
+Results and Drawn core.
 
 | Fault | Slip | Caught by |
 |---|---|---|
 | startup_sense_weak | the start-up sense device Ms drawn 1 um wide instead of 10 um, in the sheet and the layout | row startup_off |
 | startup_once | the sense node's pull-down chain replaced by one MIM unit, so the start-up fires at the first enable only | row bias_settling |
 | bias_unit_swap | one letter of the common-centroid pattern swapped, so Ma has 5 units and Mb 15 | LVS of lna_core |
+| model_input_halved | the model takes its input as the source EMF and halves it, so its gain falls by 6 dB | row model_s21_2400 |
+| tank_coil_slip | the tank coil Ld entered as 3.8 nH instead of 2.8 nH, which moves the transistors and the model alike | row s21_min_db (8.1 dB at ss_cold) |
 
-The design review is kept in doc/design_review.rst, the crossings in
-doc/crossings.rst, and the design failures met so far in doc/failures.rst.
+The datasheet is doc/datasheet.md. The design review is kept in
+doc/design_review.rst, the crossings in doc/crossings.rst, and the design
+failures met so far in doc/failures.rst.
