@@ -194,7 +194,7 @@ make plots           # the plots of doc/plots from those runs
 `make sim-BENCH` runs one bench at tt (`make sim-model` the model bench),
 and `make sim-op` prints the loop's operating point (gm(Ma)·Rset, leg
 currents) from the schematic, since it reads devices by name. The CI script
-.ci/run installs what it needs and runs `make test`. CI_TIME_LINE
+.ci/run installs what it needs and runs `make test`.
 
 ## Tools
 
