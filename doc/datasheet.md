@@ -170,7 +170,9 @@ an estimate.
 
 The loop narrows the spread of Re(Zin), which follows gm·Ls/Cgs, at the
 cost of a supply current that follows 1/Rset. The worst S11 is set by the
-resonance moving with the MIM and gate capacitance, which no bias removes.
+resonance moving with the MIM and gate capacitance, which no bias removes,
+and at ff_cold, the worst corner of both, the fixed copy reads 0.6 dB
+better.
 
 ## Supply current
 
