@@ -194,7 +194,10 @@ make plots           # the plots of doc/plots from those runs
 `make sim-BENCH` runs one bench at tt (`make sim-model` the model bench),
 and `make sim-op` prints the loop's operating point (gm(Ma)·Rset, leg
 currents) from the schematic, since it reads devices by name. The CI script
-.ci/run installs what it needs and runs `make test`.
+.ci/run installs what it needs and runs `make test`. Its last full run, on
+a fresh clone of commit e394d8a with ../shared beside it and an empty HOME
+on 8 cores, took 712 s of wall time (11 min 52 s), of which the planted
+faults took 410 s.
 
 ## Tools
 
