@@ -7,7 +7,7 @@ PYTHON_EXE ?= python3
 CONFIG := signoff/sugarmatch.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-PLAIN := coil lna_pair cgm_bias startup enable fixed_bias
+PLAIN := coil lna_pair cgm_bias startup enable cascode_switch fixed_bias
 WITH_COIL := input_match tank
 NETLISTS := $(PLAIN:%=build/netlist/%.spice) $(WITH_COIL:%=build/netlist/%.spice)
 BENCHES := sp noise startup func fixed

@@ -14,10 +14,14 @@ Vdd vdd 0 pwl(0 0 {t_ramp} {vdd})
 Ven en_source 0 pwl(0 0 {t_en} 0 {t_en+t_edge} {vdd})
 Ren en_source en 1k
 
+* high gain
+Vlg lowgain_source 0 0
+Rlg lowgain_source lowgain 1k
+
 * 50 ohm source and load
 Vs source 0 dc 0 sin(0 {v_emf} {f_tone} {t_tone})
 Rs source rfin 50
-Xdut rfin rfout en vdd 0 sugarmatch
+Xdut rfin rfout en lowgain vdd 0 sugarmatch
 Rl rfout 0 50
 
 * Step guide: the edges of this unloaded pulse train cap the time step at

@@ -6,11 +6,15 @@ Vdd vdd 0 {vdd}
 Ven en_source 0 {vdd}
 Ren en_source en 1k
 
+* high gain
+Vlg lowgain_source 0 0
+Rlg lowgain_source lowgain 1k
+
 * The port resistors are noiseless, and the source's own 290 K noise is added
 * below, so that NF is referred to T0 at every corner temperature.
 Vs source 0 dc 0 ac 1
 Rs source rfin 50 noisy=0
-Xdut rfin rfout en vdd 0 sugarmatch
+Xdut rfin rfout en lowgain vdd 0 sugarmatch
 Rl rfout 0 50 noisy=0
 
 .control

@@ -6,7 +6,11 @@ Vdd vdd 0 {vdd}
 Ven en_source 0 {vdd}
 Ren en_source en 1k
 
-Xdut rfin rfout en vdd 0 sugarmatch
+* high gain
+Vlg lowgain_source 0 0
+Rlg lowgain_source lowgain 1k
+
+Xdut rfin rfout en lowgain vdd 0 sugarmatch
 Rin rfin 0 50
 Rout rfout 0 50
 

@@ -6,7 +6,11 @@ Vdd vdd 0 {vdd}
 Ven en_source 0 {vdd}
 Ren en_source en 1k
 
-Xdut rfin rfout en vdd 0 sugarmatch
+* high gain
+Vlg lowgain_source 0 0
+Rlg lowgain_source lowgain 1k
+
+Xdut rfin rfout en lowgain vdd 0 sugarmatch
 
 * 50 ohm ports
 V1 rfin 0 dc 0 ac 1 portnum 1 z0 50

@@ -29,6 +29,10 @@ Ven en_step 0 pwl(0 0 {t_en1} 0 {t_en1+t_edge} {vdd}
 Vtrain en_source en_step pulse(0 {-vdd} {t_train} {t_edge} {t_edge} {t_pulse-t_edge} {t_period} {pulses})
 Ren en_source en 1k
 
+* high gain
+Vlg lowgain_source 0 0
+Rlg lowgain_source lowgain 1k
+
 * times for the control section
 .csparam t_en1={t_en1} t_off1={t_off1} t_en2={t_en2} t_off3={t_off3} t_en3={t_en3}
 .csparam t_off4={t_off4} t_en4={t_en4} t_off5={t_off5} t_en5={t_en5} t_off6={t_off6}
@@ -55,7 +59,7 @@ Vguide6 guide6 guide5 pulse(0 1 {t_en6} {t_guide} {t_guide} {t_guide} {4*t_guide
 Vguide7 guide7 guide6 pulse(0 1 {t_en7} {t_guide} {t_guide} {t_guide} {4*t_guide} {guide_pulses})
 Rguide guide7 0 1k
 
-Xdut rfin rfout en vdd 0 sugarmatch
+Xdut rfin rfout en lowgain vdd 0 sugarmatch
 Rin rfin 0 50
 Rout rfout 0 50
 

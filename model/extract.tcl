@@ -157,8 +157,10 @@ proc extract::sp_body {enable file} {
 Vdd vdd 0 {vdd}
 Ven en_source 0 @EN@
 Ren en_source en 1k
+Vlg lowgain_source 0 0
+Rlg lowgain_source lowgain 1k
 
-Xdut rfin rfout en vdd 0 sugarmatch
+Xdut rfin rfout en lowgain vdd 0 sugarmatch
 
 V1 rfin 0 dc 0 ac 1 portnum 1 z0 50
 V2 rfout 0 dc 0 ac 1 portnum 2 z0 50
@@ -177,10 +179,12 @@ proc extract::noise_body {} {
 Vdd vdd 0 {vdd}
 Ven en_source 0 {vdd}
 Ren en_source en 1k
+Vlg lowgain_source 0 0
+Rlg lowgain_source lowgain 1k
 
 Vs source 0 dc 0 ac 1
 Rs source rfin 50 noisy=0
-Xdut rfin rfout en vdd 0 sugarmatch
+Xdut rfin rfout en lowgain vdd 0 sugarmatch
 Rl rfout 0 50 noisy=0
 
 .control
@@ -225,6 +229,8 @@ proc extract::tran_body {} {
     lappend lines "Vdd vdd 0 pwl(0 0 [format %.15g $t_ramp] {vdd})"
     lappend lines "Ven en_source 0 pwl(0 0 [format %.15g $t_en] 0 [format %.15g [expr {$t_en + $t_edge}]] {vdd})"
     lappend lines "Ren en_source en 1k"
+    lappend lines "Vlg lowgain_source 0 0"
+    lappend lines "Rlg lowgain_source lowgain 1k"
     lappend lines ""
 
     # Stack one sine a level in series, each adding its step of EMF
@@ -242,7 +248,7 @@ proc extract::tran_body {} {
         set previous $emf
     }
     lappend lines "Rs source rfin 50"
-    lappend lines "Xdut rfin rfout en vdd 0 sugarmatch"
+    lappend lines "Xdut rfin rfout en lowgain vdd 0 sugarmatch"
     lappend lines "Rl rfout 0 50"
     lappend lines ""
 

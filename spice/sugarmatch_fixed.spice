@@ -17,7 +17,8 @@ Csource SOURCE_PAD VSS 10f
 Rdrain DRAIN DRAIN_PAD 0.3
 Cdrain DRAIN_PAD VSS 30f
 
-Xpair GATE SOURCE DRAIN VCAS VSS MID lna_pair
+* high gain: M2b on the fixed VCAS, M2c off
+Xpair GATE SOURCE DRAIN VCAS VCAS VSS VDD VSS MID lna_pair
 Xwiring GATE SOURCE MID DRAIN VCAS VSS pair_wiring
 Xbias VG VCAS GATE VSS fixed_bias
 Xtank VDD DRAIN_PAD RFOUT VSS tank

@@ -1,7 +1,7 @@
 * sugarmatch top: routes to the coils and the cells placed
 .include pair_estimates.spice
 
-.subckt sugarmatch RFIN RFOUT EN VDD VSS
+.subckt sugarmatch RFIN RFOUT EN LOWGAIN VDD VSS
 Xmatch RFIN GATE_PAD SOURCE_PAD VSS input_match
 
 * route from Lg to the core, estimate, then M1's gate electrode
@@ -13,7 +13,7 @@ Xpoly GATE_ROUTE GATE m1_gate_resistance
 Rsource SOURCE_PAD SOURCE 0.2
 Csource SOURCE_PAD VSS 10f
 
-Xcore GATE SOURCE DRAIN EN VDD VSS lna_core
+Xcore GATE SOURCE DRAIN EN LOWGAIN VDD VSS lna_core
 
 * route from the core to Ld and C1, estimate
 Rdrain DRAIN DRAIN_PAD 0.3

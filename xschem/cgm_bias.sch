@@ -27,6 +27,14 @@ T {0.35 x 9.07, about 10 kohm, adds under 0.1 dB
 of noise, sets 56 ns at the gate with Cdc and Cgs} 1760 -560 0 0 0.2 0.2 {}
 T {4 units of 20.5 x 20.5 (2 x 2 in the layout), about 3.4 pF,
 under 20 ohm at 2.4 GHz} 1760 -360 0 0 0.2 0.2 {}
+T {16 x 10/1 LVT like M4, about 0.2 mA into Mcr} 2360 -580 0 0 0.2 0.2 {}
+T {2 x 1.5/0.5, two copies of Mc at twice its current, so
+VCASR sits at VCAS. It feeds only the cascode gate
+switches, so their switching charge never comes from
+VCAS and Ccas. About half the leg current recharges a
+4 pC gate while the diode is pulled down, so 0.2 mA
+rather than Mc's 0.1 mA. It is off with the loop
+while EN is low.} 2360 -380 0 0 0.2 0.2 {}
 N -180 -590 -180 -610 {lab=VDD}
 N -220 -560 -240 -560 {lab=PG}
 N -180 -560 -120 -560 {lab=VDD}
@@ -67,12 +75,20 @@ N 1600 -510 1600 -490 {lab=GATE}
 N 1620 -540 1640 -540 {lab=VSS}
 N 1600 -370 1600 -390 {lab=VCAS}
 N 1600 -310 1600 -290 {lab=VSS}
+N 2220 -590 2220 -610 {lab=VDD}
+N 2180 -560 2160 -560 {lab=PG}
+N 2220 -560 2280 -560 {lab=VDD}
+N 2220 -530 2220 -390 {lab=VCASR}
+N 2220 -330 2220 -310 {lab=VSS}
+N 2180 -360 2160 -360 {lab=VCASR}
+N 2220 -360 2280 -360 {lab=VSS}
 C {devices/iopin.sym} -520 -680 0 0 {name=p1 lab=VDD}
 C {devices/iopin.sym} -520 -650 0 0 {name=p2 lab=VSS}
 C {devices/iopin.sym} -520 -620 0 0 {name=p3 lab=PG}
 C {devices/iopin.sym} -520 -590 0 0 {name=p4 lab=VG}
 C {devices/iopin.sym} -520 -560 0 0 {name=p5 lab=VCAS}
-C {devices/opin.sym} -520 -530 0 0 {name=p6 lab=GATE}
+C {devices/iopin.sym} -520 -530 0 0 {name=p7 lab=VCASR}
+C {devices/opin.sym} -520 -500 0 0 {name=p6 lab=GATE}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} -200 -560 0 0 {name=M3
 W=160
 L=1
@@ -230,3 +246,38 @@ C {devices/lab_pin.sym} 1640 -540 0 1 {name=l32 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 -340 0 0 {name=Ccas model=cap_mim_m3_1 W=20.5 L=20.5 MF=4 spiceprefix=X}
 C {devices/lab_pin.sym} 1600 -390 0 0 {name=l33 sig_type=std_logic lab=VCAS}
 C {devices/lab_pin.sym} 1600 -290 0 0 {name=l34 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2200 -560 0 0 {name=M6
+W=160
+L=1
+nf=16
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2220 -610 0 0 {name=l35 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 2160 -560 0 0 {name=l36 sig_type=std_logic lab=PG}
+C {devices/lab_pin.sym} 2280 -560 0 1 {name=l37 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 2200 -360 0 0 {name=Mcr
+W=3
+L=0.5
+nf=2
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2220 -310 0 0 {name=l38 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 2160 -360 0 0 {name=l39 sig_type=std_logic lab=VCASR}
+C {devices/lab_pin.sym} 2280 -360 0 1 {name=l40 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 2220 -460 0 1 {name=l41 sig_type=std_logic lab=VCASR}
