@@ -10,14 +10,14 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PLAIN := coil lna_pair cgm_bias startup enable cascode_switch fixed_bias
 WITH_COIL := input_match tank
 NETLISTS := $(PLAIN:%=build/netlist/%.spice) $(WITH_COIL:%=build/netlist/%.spice)
-BENCHES := sp noise startup func fixed
+BENCHES := sp noise startup func fixed sp_lowgain noise_lowgain startup_lowgain
 CORNERS := tt ss_cold ss_hot ff_cold
 comma := ,
 space := $(empty) $(empty)
 
 .PHONY: all netlist layout layout-plot plots results sim-op test test-tcl test-skrf signoff clean \
 	$(BENCHES:%=sim-%) sim-model model-params touchstone datasheet-runs datasheet \
-	crossings crossings-locked crossings-table crossings-runs
+	crossings crossings-locked crossings-table crossings-runs compression
 
 all: results
 
@@ -103,6 +103,13 @@ model-params: netlist layout
 	cp build/model_params/sugarmatch_tt.svh model/sugarmatch_tt.svh
 	@echo "model-params: wrote model/sugarmatch_tt.svh"
 
+# compression staircase in both modes at tt and ss_cold, outside CI
+compression: netlist layout
+	signoff sim $(CONFIG) compression --corner tt,ss_cold --at low_gain=0,1 --samples 0 \
+	    --out build/compression
+	@grep -H 'p1db_dbm\|small_signal_db\|window_change_db\|no p1db' build/compression/spec/compression/*/run.log \
+	    | grep -v 'echo\|let'
+
 # extracted S-parameters of each corner as Touchstone files
 touchstone: $(CORNERS:%=build/touchstone/sugarmatch_%.s2p)
 
@@ -116,7 +123,8 @@ build/touchstone/sugarmatch_%.s2p: netlist layout
 sim-op: netlist
 	signoff sim $(CONFIG) op --corner tt --schematic
 
-results: sim-op $(BENCHES:%=sim-%)
+results: netlist layout
+	$(MAKE) -j4 sim-op $(BENCHES:%=sim-%)
 	@echo
 	@echo "Results at tt (core extracted, the rest schematic)"
 	@tclsh tcl/results.tcl sugarmatch $(BENCHES)
@@ -126,6 +134,7 @@ test: test-tcl test-skrf signoff
 
 test-tcl:
 	tclsh tests/stability.test
+	tclsh tests/gain_switch.test
 	tclsh tests/crossings.test
 	tclsh tests/touchstone.test
 	tclsh tests/model.test
@@ -148,6 +157,7 @@ clean:
 CROSSINGS_CONFIG := crossings/crossings.toml
 CROSSINGS := $(shell awk '/^\[/ { corner = ($$0 == "[[corner]]") } corner && $$1 == "name" { gsub(/"/, "", $$3); print $$3 }' $(CROSSINGS_CONFIG))
 LOCKED_CORNERS := $(CORNERS)
+CROSSING_BENCHES := sp noise startup func fixed sp_lowgain startup_lowgain
 
 crossings: netlist layout
 	rm -rf $(CROSSINGS:%=build/crossings/%)
@@ -160,10 +170,10 @@ crossings-locked: netlist layout
 
 crossings-table:
 	@echo "crossings: runs made on commit $$(cat build/crossings/*/*/commit | sort -u | tr '\n' ' ')"
-	tclsh tcl/crossings.tcl $(CROSSINGS_CONFIG) build/crossings $(BENCHES) > build/crossings/table.txt
+	tclsh tcl/crossings.tcl $(CROSSINGS_CONFIG) build/crossings $(CROSSING_BENCHES) > build/crossings/table.txt
 	@cat build/crossings/table.txt
 
-crossings-runs: $(foreach corner,$(CROSSINGS_RUN),$(BENCHES:%=build/crossings/$(corner)/%/status))
+crossings-runs: $(foreach corner,$(CROSSINGS_RUN),$(CROSSING_BENCHES:%=build/crossings/$(corner)/%/status))
 
 # Each run gets its own --out folder, so that two runs of one bench can go
 # at once. A run that misses a row, or fails, still ends here with its exit

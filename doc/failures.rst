@@ -252,3 +252,31 @@ lower rather than 1 dB lower. The staircase therefore climbs in steps of
 cycles and read over its last 12, which agrees with a reading over its last
 4 cycles within 0.002 dB at tt and 0.006 dB at ss_cold (model bench, core
 extracted).
+
+Cascode gate switch below threshold at ss_cold
+----------------------------------------------
+
+The first cascode_switch passed VCASR to the conducting gate through a
+pfet_01v8 of 4 um / 0.15 um with its body on VDD. At ss_cold VCASR sits near
+1.06 V, so with its gate at VSS the switch sees 1.06 V of gate drive against
+a threshold of 1.10 V, raised by the 0.56 V between its source and body (an
+operating-point deck of the kit's ss models at -40 C). The switch then
+conducts 0.67 uA at 60 mV across it, and GB and GC creep towards VCASR for
+microseconds. The func bench at ss_cold on the schematic read 12.94 dB in
+high gain instead of 14.09 dB and 10.82 dB in low gain, a step of 2.1 dB
+where the sp bench's operating point gives 11.5 dB. Its switching time read
+2.8 ns, because each hold's final value had not arrived either. The
+switches were moved to pfet_01v8_lvt of 12 um / 0.35 um in two fingers,
+whose threshold is 0.69 V there and which conducts 58 uA at the same bias.
+The func bench now also prints the tone's step between the ends of the two
+holds (row tone_gain_step), which a gate that never arrives fails.
+
+VCASR leg too weak to refill a gate in 100 ns
+---------------------------------------------
+
+With the switches fixed, the VCASR leg at first carried 0.1 mA (M6 of
+80 um / 1 um into one copy of Mc). A gate that turns on draws its charge
+from that leg, and at ss_cold the func bench on the schematic read 135 ns
+to low gain and 94 ns back to high gain. M6 was made a copy of M4
+(160 um / 1 um, about 0.2 mA) into two copies of Mc, which gives 83 ns and
+58 ns on the schematic and keeps VCASR at VCAS.

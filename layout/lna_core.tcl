@@ -78,35 +78,17 @@ proc well_tie {x y1 y2} {
     rect m2 [expr {$x - 0.2}] [expr {$y1 - 0.1}] [expr {$x + 0.2}] [expr {$y2 + 0.1}]
 }
 
-# Place M1 in four rows and M2 in two
+# Place M1 in four rows
 set px 8.0
-set rows {16.0 22.2 28.4 34.6 41.2 47.4}
-
-# M2's contact columns reach m1 at one end only: the drains at the top, the
-# sources at the bottom. m1 along the whole finger couples MID to DRAIN past
-# the cascode (about 55 fF), which takes Rollett K below 1 at 10 GHz.
-proc end_contact {x y1 y2} {
-    rect mcon [expr {$x - 0.085}] [expr {$y1 + 0.07}] [expr {$x + 0.085}] [expr {$y2 - 0.07}]
-    rect m1 [expr {$x - 0.13}] $y1 [expr {$x + 0.13}] $y2
-    rect via1 [expr {$x - 0.13}] [expr {$y1 + 0.06}] [expr {$x + 0.13}] [expr {$y2 - 0.06}]
-}
-foreach cy $rows i {0 1 2 3 4 5} {
-    if {$i < 4} {
-        device sky130_fd_pr__nfet_01v8 xm1_$i $px $cy {w 5 l 0.15 nf 24 guard 0}
-    } else {
-        device sky130_fd_pr__nfet_01v8 xm2_$i $px $cy {w 5 l 0.15 nf 24 guard 0 viasrc 0 viadrn 0}
-    }
+set rows {16.0 22.2 28.4 34.6}
+foreach cy $rows i {0 1 2 3} {
+    device sky130_fd_pr__nfet_01v8 xm1_$i $px $cy {w 5 l 0.15 nf 24 guard 0}
     for {set k 0} {$k <= 24} {incr k} {
         set x [expr {$px + ($k - 12) * 0.48}]
-        set low [expr {($k % 2 == 0) == ($i % 2 == 0)}]
-        if {$i < 4 && $low} {
+        if {($k % 2 == 0) == ($i % 2 == 0)} {
             column_via $x [expr {$cy - 2.35}] [expr {$cy - 0.25}]
-        } elseif {$i < 4} {
-            column_via $x [expr {$cy + 0.25}] [expr {$cy + 2.35}]
-        } elseif {($k % 2 == 0) == ($i == 4)} {
-            end_contact $x [expr {$cy - 2.45}] [expr {$cy - 1.45}]
         } else {
-            end_contact $x [expr {$cy + 1.45}] [expr {$cy + 2.45}]
+            column_via $x [expr {$cy + 0.25}] [expr {$cy + 2.35}]
         }
     }
 }
@@ -114,15 +96,15 @@ foreach cy $rows i {0 1 2 3 4 5} {
 # Strap each half row on its own m2 plate, off the gate straps to spare GATE
 set plates {
     SOURCE 13.55 15.85  MID 16.15 18.45  MID 19.75 22.05  SOURCE 22.35 24.65  SOURCE 25.95 28.25  MID 28.55 30.85  MID 32.15 34.45  SOURCE 34.75 37.05
-    MID 38.65 39.85  DRAIN 42.55 46.05  MID 48.75 49.95
+    MID 39.4 40.5
 }
 foreach {net y1 y2} $plates {
     rect m2 [expr {$px - 5.95}] $y1 [expr {$px + 5.95}] $y2
 }
 
-# Join the plates of each net with m3 stripes
-set stripes {-5.0 SOURCE -3.75 MID -2.5 DRAIN -1.25 SOURCE 0 MID 1.25 DRAIN 2.5 SOURCE 3.75 MID 5.0 DRAIN}
-set reach {SOURCE {-4.0 37.05} MID {16.15 39.85} DRAIN {42.55 53.5}}
+# Join the plates of each net with m3 stripes, MID up to M2's first source plate
+set stripes {-5.0 SOURCE -3.75 MID -1.25 SOURCE 0 MID 2.5 SOURCE 3.75 MID}
+set reach {SOURCE {-4.0 37.05} MID {16.15 40.5}}
 foreach {dx net} $stripes {
     set x [expr {$px + $dx}]
     lassign [dict get $reach $net] y1 y2
@@ -134,16 +116,69 @@ foreach {dx net} $stripes {
     }
 }
 
-# Bring MID to the top M2 half row round the west end, clear of DRAIN
-rect m2 [expr {$px - 6.9}] 38.65 [expr {$px - 6.5}] 49.95
-rect m2 [expr {$px - 6.9}] 38.65 [expr {$px - 5.95}] 39.85
-rect m2 [expr {$px - 6.9}] 48.75 [expr {$px - 5.95}] 49.95
+# Place M2 in three rows of seven 4-finger units, A for M2a, B for M2b and C
+# for M2c. Every row reads B C C A B B C: the places of B and of C average to
+# A's and have the same spread, so the 12:36:36 split holds against linear and
+# quadratic gradients, and each unit column keeps one gate and one drain net.
+set m2_rows {41.9 48.7 55.5}
+set units BCCABBC
+set gate_net {A VCAS B GB C GC}
+set drain_net {A DRAIN B DRAIN C VDD}
+proc unit_x {j} { expr {$::px + ($j - 3) * 1.92} }
+
+# M2's contact columns reach m1 at one end only, the sources at one end of a
+# row and the drains at the other. m1 along the whole finger couples MID to
+# DRAIN past the cascode (about 55 fF), which takes Rollett K below 1 at 10 GHz.
+proc end_contact {x y1 y2} {
+    rect mcon [expr {$x - 0.085}] [expr {$y1 + 0.07}] [expr {$x + 0.085}] [expr {$y2 - 0.07}]
+    rect m1 [expr {$x - 0.13}] $y1 [expr {$x + 0.13}] $y2
+    rect via1 [expr {$x - 0.13}] [expr {$y1 + 0.06}] [expr {$x + 0.13}] [expr {$y2 - 0.06}]
+}
+foreach cy $m2_rows side {-1 1 -1} r {0 1 2} {
+    device sky130_fd_pr__nfet_01v8 xm2_$r $px $cy {w 5 l 0.15 nf 28 guard 0 viasrc 0 viadrn 0}
+    for {set k 0} {$k <= 28} {incr k} {
+        set y [expr {$cy + ($k % 2 ? -$side : $side) * 1.95}]
+        end_contact [expr {$px + ($k - 14) * 0.48}] [expr {$y - 0.5}] [expr {$y + 0.5}]
+    }
+}
+
+# Plate the source ends with MID and each unit's drain end on its own
+foreach cy $m2_rows side {-1 1 -1} {
+    set ys [expr {$cy + $side * 1.95}]
+    set yd [expr {$cy - $side * 1.95}]
+    rect m2 0.3 [expr {$ys - 0.55}] [expr {$px + 6.95}] [expr {$ys + 0.55}]
+    v2 0.38 [expr {$ys - 0.45}] 0.72 [expr {$ys + 0.45}]
+    for {set j 0} {$j < 7} {incr j} {
+        set x [unit_x $j]
+        rect m2 [expr {$x - 0.73}] [expr {$yd - 0.55}] [expr {$x + 0.73}] [expr {$yd + 0.55}]
+        v2 [expr {$x - 0.33}] [expr {$yd - 0.45}] [expr {$x + 0.33}] [expr {$yd + 0.45}]
+    }
+}
+
+# Join the source plates up the west edge, clear of DRAIN
+rect m3 0.3 39.4 0.8 54.1
+
+# Raise each unit's drain stripe, DRAIN to the pin bar and VDD to an m4 bar below it
+for {set j 0} {$j < 7} {incr j} {
+    set x [unit_x $j]
+    if {[dict get $drain_net [string index $units $j]] eq "DRAIN"} {
+        rect m3 [expr {$x - 0.4}] 43.3 [expr {$x + 0.4}] 62.2
+    } else {
+        rect m3 [expr {$x - 0.4}] 43.3 [expr {$x + 0.4}] 60.35
+        stack $x 60.1 3 4
+    }
+}
+rect m4 3.91 59.85 14.01 60.35
+
+# Take the east unit's VDD plate in the middle row over to the mirror row's VDD
+rect m2 14.49 46.2 20.7 47.3
+rect m2 20.2 46.2 20.7 47.65
 
 # Label the RF pins
 pin SOURCE m3 [expr {$px - 5.4}] -4.0 [expr {$px + 5.4}] -2.5
-pin DRAIN m3 [expr {$px - 5.4}] 52.0 [expr {$px + 5.4}] 53.5
+pin DRAIN m3 1.8 60.7 12.3 62.2
 
-# Strap the gates, M1's on both sides and M2's on the east
+# Strap M1's gates on both sides
 proc gate_straps {x1 x2 centres} {
     set first [lindex $centres 0]
     set last [lindex $centres end]
@@ -153,17 +188,43 @@ proc gate_straps {x1 x2 centres} {
     }
     rect m1 $x1 [expr {$last + 2.66}] $x2 [expr {$last + 3.0}]
 }
-gate_straps [expr {$px - 6.6}] [expr {$px + 6.6}] [lrange $rows 0 3]
+gate_straps [expr {$px - 6.6}] [expr {$px + 6.6}] $rows
 rect m1 [expr {$px - 6.6}] 13.0 [expr {$px - 6.1}] 37.6
 rect m1 [expr {$px + 6.1}] 13.0 [expr {$px + 6.6}] 37.6
-gate_straps [expr {$px - 5.8}] [expr {$px + 6.6}] [lrange $rows 4 5]
-rect m1 [expr {$px + 6.1}] 38.2 [expr {$px + 6.6}] 50.4
 pin GATE m1 0 21.0 [expr {$px - 6.1}] 23.0
 
+# Strap each unit's gates between the rows and via them to their net's m2
+# line, GB, GC and VCAS upward, which runs east to the net's m3 riser
+proc gate_lines {y} { list [expr {$y - 0.52}] $y [expr {$y + 0.52}] }
+set risers {GB 16.95 GC 16.15 VCAS 17.75}
+lassign $m2_rows y0 y1 y2
+set gaps [list \
+    37.74 [expr {$y0 - 2.66}] [gate_lines 38.51] \
+    [expr {$y0 + 2.66}] [expr {$y1 - 2.66}] [gate_lines [expr {($y0 + $y1) / 2}]] \
+    [expr {$y1 + 2.66}] [expr {$y2 - 2.66}] [gate_lines [expr {($y1 + $y2) / 2}]] \
+    [expr {$y2 + 2.66}] [expr {$y2 + 4.16}] [gate_lines [expr {$y2 + 3.39}]]]
+foreach {s1 s2 lines} $gaps {
+    for {set j 0} {$j < 7} {incr j} {
+        set x [unit_x $j]
+        set y [lindex $lines [lsearch {B C A} [string index $units $j]]]
+        rect m1 [expr {$x - 0.865}] $s1 [expr {$x + 0.865}] $s2
+        v1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+    }
+    foreach letter {B C A} y $lines {
+        set x1 [expr {[unit_x [string first $letter $units]] - 0.865}]
+        set x2 [expr {[dict get $risers [dict get $gate_net $letter]] + 0.25}]
+        rect m2 $x1 [expr {$y - 0.19}] $x2 [expr {$y + 0.19}]
+        v2 [expr {$x2 - 0.42}] [expr {$y - 0.17}] [expr {$x2 - 0.08}] [expr {$y + 0.17}]
+    }
+}
+rect m3 15.9 37.7 16.4 69.45
+rect m3 16.7 37.7 17.2 68.45
+rect m3 17.5 38.74 18.0 59.7
+
 # Ring the pair
-ring 0.3 11.9 15.7 51.5
-ring_tie 2.0 51.08 14.0 51.42
-pin VSS m1 2.0 51.0 14.0 51.5
+ring 0.3 11.9 15.7 60.4
+ring_tie 2.0 59.98 14.0 60.32
+pin VSS m1 2.0 59.9 14.0 60.4
 
 # Place Ma (A) and Mb (B) in one common-centroid row, dummies (D) at the ends
 set bx 32.7
@@ -244,6 +305,21 @@ rect m2 [expr {$x + 0.2}] [expr {$cy + 0.1}] 46.0 [expr {$cy + 0.78}]
 ring_via 45.5 [expr {$cy + 0.1}] 46.0 [expr {$cy + 0.78}]
 stack 41.7 [expr {$cy - 0.45}] 2 3
 
+# Place Mcr, the VCASR diode, as two copies of Mc below it
+set cy 39.2
+foreach x {42.1 43.8} name {xmcr_0 xmcr_1} {
+    device sky130_fd_pr__nfet_01v8 $name $x $cy {w 1.5 l 0.5 nf 1 guard 0}
+    rect m1 [expr {$x - 0.51}] [expr {$cy + 0.6}] [expr {$x - 0.28}] [expr {$cy + 1.14}]
+    rect m1 [expr {$x - 0.51}] [expr {$cy + 0.91}] [expr {$x + 0.23}] [expr {$cy + 1.14}]
+    column_via [expr {$x - 0.395}] [expr {$cy - 0.7}] [expr {$cy - 0.2}]
+    column_via [expr {$x + 0.395}] [expr {$cy + 0.2}] [expr {$cy + 0.68}]
+}
+rect m2 41.5 [expr {$cy - 0.8}] 43.6 [expr {$cy - 0.1}]
+rect m2 42.3 [expr {$cy + 0.1}] 46.0 [expr {$cy + 0.78}]
+ring_via 45.5 [expr {$cy + 0.1}] 46.0 [expr {$cy + 0.78}]
+stack 43.25 [expr {$cy - 0.45}] 2 3
+rect m3 43.0 [expr {$cy - 0.45}] 43.5 61.25
+
 # Place Rfeed beside M1 with its GATE end at the gate strap
 device sky130_fd_pr__res_high_po_0p35 xrfeed 17.3 25.8 {l 9.07 guard 0}
 rect m1 [expr {$px + 6.1}] 19.7 17.425 20.5
@@ -254,7 +330,7 @@ rect m3 17.05 31.05 20.85 31.55
 rect m3 20.35 3.1 20.85 54.9
 rect m3 37.05 2.1 37.55 52.4
 rect m3 41.45 40.5 41.95 57.4
-rect m3 44.55 -1.85 45.05 50.0
+rect m3 44.55 -1.85 45.05 66.95
 stack 20.6 [expr {$by + 2.93}] 1 3
 stack 20.6 42.5 2 3
 stack 37.3 42.5 2 3
@@ -262,8 +338,8 @@ rect m2 19.4 [expr {$by - 2.45}] 21.25 [expr {$by - 1.4}]
 ring_via 19.4 [expr {$by - 2.45}] 19.9 [expr {$by - 1.4}]
 
 # Carry VCAS across to the M2 gates and over to Ccas
-rect m2 [expr {$px + 6.35}] 44.3 41.95 44.8
-stack [expr {$px + 6.6}] 44.55 1 2
+rect m2 17.5 44.3 41.95 44.8
+stack 17.75 44.55 2 3
 stack 41.7 44.55 2 3
 rect m2 41.45 42.8 47.75 43.3
 stack 41.7 43.05 2 3
@@ -356,6 +432,112 @@ well_tie [expr {$cxp + 27.66}] {*}[pband VDD]
 well_tie [expr {$xs - 1.86}] [expr {$cyp - 0.5}] [expr {$cyp + 0.5}]
 rect m2 [expr {$xs - 2.06}] [expr {$cyp - 4.95}] [expr {$xs - 1.66}] [expr {$cyp + 0.6}]
 pin VDD m2 79.0 [expr {$cyp - 4.95}] 80.5 [expr {$cyp - 2.6}]
+
+# Place M6, M4's copy for VCASR, over the row in the row's well
+set x6 48.5
+set cy6 64.16
+device sky130_fd_pr__pfet_01v8_lvt xm6 $x6 $cy6 {w 10 l 1 nf 16 guard 0}
+rect nwell 37.6 58.4 59.2 69.7
+for {set k 0} {$k <= 16} {incr k} {
+    set x [expr {$x6 + ($k - 8) * 1.29}]
+    if {$k % 2} {
+        column_via $x [expr {$cy6 - 4.85}] [expr {$cy6 - 0.25}]
+    } else {
+        column_via $x [expr {$cy6 + 0.25}] [expr {$cy6 + 4.85}]
+    }
+}
+rect m2 37.9 [expr {$cy6 - 4.95}] 59.1 [expr {$cy6 - 0.15}]
+rect m2 37.9 [expr {$cy6 + 0.15}] 59.1 [expr {$cy6 + 4.95}]
+stack 43.25 61.0 2 3
+stack 44.8 66.7 2 3
+
+# Strap M6's gates at both ends and tie them to the row's PG strap
+foreach y [list [expr {$cy6 - 5.6}] [expr {$cy6 + 5.205}]] {
+    rect m1 [expr {$x6 - 10.155}] $y [expr {$x6 + 10.155}] [expr {$y + 0.395}]
+}
+foreach x {40.0 56.5} { rect m1 $x 57.9 [expr {$x + 0.5}] 58.7 }
+
+# Place the cascode gate switches, the PMOS Mlp, Mbp and Mcp over the row
+# and the NMOS Mln, Mbn and Mcn above them in their own ring, each drain and
+# gate over its PMOS partner's
+device sky130_fd_pr__pfet_01v8 xmlp 22.0 59.4025 {w 1 l 0.15 nf 1 guard 0 topc 1 botc 0}
+device sky130_fd_pr__pfet_01v8_lvt xmbp 24.0 62.16 {w 6 l 0.35 nf 2 guard 0}
+device sky130_fd_pr__pfet_01v8_lvt xmcp 26.42 62.16 {w 6 l 0.35 nf 2 guard 0}
+device sky130_fd_pr__nfet_01v8 xmln 22.0 67.84 {w 0.5 l 0.15 nf 1 guard 0 topc 0 botc 1}
+device sky130_fd_pr__nfet_01v8 xmbn 23.78 67.84 {w 1 l 0.15 nf 1 guard 0 topc 0 botc 1}
+device sky130_fd_pr__nfet_01v8 xmcn 26.2 67.84 {w 1 l 0.15 nf 1 guard 0 topc 0 botc 1}
+rect nwell 20.575 58.4 27.6 65.7
+ring 20.8 66.4 27.6 69.35
+
+# Tie Mlp's source to the well and the NMOS sources to the ring
+rect m1 21.665 58.185 21.895 59.0
+rect mcon 21.695 58.245 21.865 58.415
+foreach x {21.78 23.56 25.98} {
+    rect m1 [expr {$x - 0.115}] 68.15 [expr {$x + 0.115}] 69.2
+    rect mcon [expr {$x - 0.085}] 68.95 [expr {$x + 0.085}] 69.12
+}
+
+# Join the drains on m2, LGB at 22.22, GB at 24.0 and GC at 26.42
+column_via 22.22 58.9 59.7
+column_via 22.22 67.85 68.15
+rect m2 22.02 58.85 22.42 68.25
+foreach x {24.0 26.42} {
+    column_via $x 64.3 64.9
+    column_via $x 67.65 68.35
+}
+rect m2 23.85 64.2 24.15 68.45
+rect m2 26.27 64.2 26.57 69.45
+
+# Join the gates on m1, LOWGAIN to Mlp, Mln, Mbp and Mbn, LGB to Mcp and Mcn
+rect m1 21.855 60.01 22.145 67.595
+foreach x {24.0 26.42} {
+    rect m1 [expr {$x - 0.475}] 58.725 [expr {$x + 0.475}] 58.955
+    rect m1 [expr {$x - 0.475}] 65.365 [expr {$x + 0.475}] 65.595
+    rect m1 [expr {$x - 0.365}] 65.365 [expr {$x - 0.075}] 67.345
+}
+rect m1 20.35 65.9 23.925 66.3
+rect m1 25.15 66.05 26.345 66.55
+stack 22.22 66.3 2 3
+stack 25.4 66.3 1 3
+rect m3 21.97 66.05 25.65 66.55
+
+# Feed VCASR to the sources of Mbp and Mcp
+foreach x {23.36 24.64 25.78 27.06} { column_via $x 59.5 61.5 }
+rect m2 23.1 59.4 38.0 61.6
+
+# Bring LOWGAIN in from the west edge and GB out to M2's riser
+v1 20.45 65.97 20.71 66.23
+rect m2 0 65.9 20.8 66.3
+pin LOWGAIN m2 0 65.9 0.8 66.3
+stack 24.0 64.6 2 3
+rect m3 16.7 64.35 24.25 64.85
+
+# Place Cgb and Cgc as one 4 x 2 array, its columns taken GB, GC, GB, GC,
+# so that each gate net has a column right over M2's risers
+set cx 46.52
+set cy 92.3
+device sky130_fd_pr__cap_mim_m3_1 xcg $cx $cy {w 20.5 l 20.5 nx 4 ny 2}
+rect m3 [expr {$cx - 46.52}] [expr {$cy - 21.5}] [expr {$cx + 46.52}] [expr {$cy + 21.5}]
+
+# Tie the bottom plates to the switch ring and the pair's ring
+ring_via 27.1 68.85 27.6 69.35
+stack 27.35 69.1 2 3
+rect m3 27.1 68.85 27.6 70.9
+ring_via 14.5 59.9 15.0 60.4
+stack 14.75 60.15 2 3
+rect m3 14.5 59.9 15.0 70.9
+
+# Join GB's columns over the top and GC's under the bottom, clear of the
+# bottom plate's m4 straps
+stack 16.95 68.2 3 4
+rect m4 10.19 67.95 17.2 68.45
+rect m4 10.19 67.95 10.71 70.2
+rect m4 10.19 114.7 57.83 115.3
+foreach x {10.19 57.31} { rect m4 $x 114.4 [expr {$x + 0.52}] 114.7 }
+stack 16.15 69.2 3 4
+stack 26.42 69.2 2 4
+rect m4 15.9 68.9 81.39 69.5
+foreach x {33.75 80.87} { rect m4 $x 69.5 [expr {$x + 0.52}] 70.2 }
 
 # Ring the start-up and enable strip along the south edge
 ring 15.2 -4.0 47.0 18.3
@@ -467,6 +649,10 @@ pin VG m3 20.35 10.0 20.85 11.0
 pin KICK m3 23.95 4.0 24.45 5.0
 pin PG m3 37.05 46.0 37.55 47.0
 pin VCAS m3 41.45 46.0 41.95 47.0
+pin VCASR m3 43.0 50.0 43.5 51.0
+pin MID m3 0.3 45.0 0.8 46.0
+pin GB m3 16.7 50.0 17.2 51.0
+pin GC m3 15.9 50.0 16.4 51.0
 
 # Write the GDS, then check it
 # The full DRC style switches the CIF output style, and a GDS written after it

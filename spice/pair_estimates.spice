@@ -10,17 +10,18 @@ Rpoly PAD GATE 5.6
 
 * pair wiring, for a copy whose pair is not drawn
 * Coupling capacitances of the extracted core (signoff extract on the drawn
-* lna_core, tt). The drawn core carries its own, so only the fixed-current
-* copy places this.
+* lna_core, tt), with the cascode gates folded as the copy places them in
+* high gain: GB onto VCAS, GC and VDD onto VSS. The drawn core carries its
+* own, so only the fixed-current copy places this.
 .subckt pair_wiring GATE SOURCE MID DRAIN VCAS VSS
 Cgs GATE SOURCE 19.2f
-Cgm GATE MID 15.0f
-Cgv GATE VSS 14.8f
-Cgc GATE VCAS 0.8f
-Cdm DRAIN MID 19.5f
-Cdc DRAIN VCAS 7.6f
-Cdv DRAIN VSS 2.0f
-Cms MID SOURCE 112.4f
-Cmc MID VCAS 6.3f
-Cmv MID VSS 3.6f
+Cgm GATE MID 14.9f
+Cgv GATE VSS 15.4f
+Cgc GATE VCAS 1.2f
+Cdm DRAIN MID 20.7f
+Cdc DRAIN VCAS 9.1f
+Cdv DRAIN VSS 7.3f
+Cms MID SOURCE 112.1f
+Cmc MID VCAS 8.8f
+Cmv MID VSS 24.4f
 .ends pair_wiring

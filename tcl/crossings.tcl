@@ -174,29 +174,39 @@ proc crossings::figure_rules {specs benches} {
         }
 
         set row [dict get $spec name]
-        set has_max [dict exists $spec max]
-        set has_min [dict exists $spec min]
-        if {$has_max == $has_min} {
-            error "row $row: needs exactly one of min and max"
+        set senses {}
+        foreach sense {max min} {
+            if {[dict exists $spec $sense]} {
+                lappend senses $sense
+            }
         }
-        set sense [expr {$has_max ? "max" : "min"}]
-        set limit [number [dict get $spec $sense] "row $row"]
+        if {[llength $senses] == 0} {
+            error "row $row: has neither min nor max"
+        }
         set stretch [expr {[dict exists $spec stretch] && [dict get $spec stretch]}]
         set only {}
         if {[dict exists $spec corners]} {
             set only [dict get $spec corners]
         }
 
-        if {[dict exists $rules $figure]} {
-            if {[dict get $rules $figure sense] ne $sense} {
-                error "figure $figure: rows disagree on min and max"
+        # Judge a two-sided row as two figures, one for each bound
+        foreach sense $senses {
+            set key $figure
+            if {[llength $senses] == 2} {
+                set key "$figure ($sense)"
             }
-        } else {
-            dict set rules $figure [dict create bench $bench name $name sense $sense rows {}]
+            set limit [number [dict get $spec $sense] "row $row"]
+            if {[dict exists $rules $key]} {
+                if {[dict get $rules $key sense] ne $sense} {
+                    error "figure $key: rows disagree on min and max"
+                }
+            } else {
+                dict set rules $key [dict create bench $bench name $name sense $sense rows {}]
+            }
+            set rows [dict get $rules $key rows]
+            lappend rows [dict create row $row limit $limit stretch $stretch corners $only]
+            dict set rules $key rows $rows
         }
-        set rows [dict get $rules $figure rows]
-        lappend rows [dict create row $row limit $limit stretch $stretch corners $only]
-        dict set rules $figure rows $rows
     }
     return $rules
 }
@@ -287,7 +297,7 @@ proc crossings::read_run {directory corner bench rules} {
             continue
         }
         foreach row [dict get $rule rows] {
-            dict set row_figure [dict get $row row] $figure
+            dict lappend row_figure [dict get $row row] $figure
         }
     }
 
@@ -315,17 +325,18 @@ proc crossings::read_run {directory corner bench rules} {
         if {$netlist eq ""} {
             error "$context: no netlist named"
         }
-        set figure [dict get $row_figure $row]
+        foreach figure [dict get $row_figure $row] {
 
-        # Two rows on one figure must carry the same value
-        if {[dict exists $found $figure]} {
-            set earlier [lindex [dict get $found $figure] 0]
-            if {abs($earlier - $value) > 1e-9 * max(abs($earlier), abs($value))} {
-                error "$context: $value disagrees with $earlier for the same figure $figure"
+            # Two rows on one figure must carry the same value
+            if {[dict exists $found $figure]} {
+                set earlier [lindex [dict get $found $figure] 0]
+                if {abs($earlier - $value) > 1e-9 * max(abs($earlier), abs($value))} {
+                    error "$context: $value disagrees with $earlier for the same figure $figure"
+                }
+                continue
             }
-            continue
+            dict set found $figure [list $value $netlist]
         }
-        dict set found $figure [list $value $netlist]
     }
 
     dict for {figure rule} $rules {

@@ -184,6 +184,34 @@ test config-missing-include {a missing include is an error} -body {
 
 # Whole tables, with the corners fed in both orders
 
+test config-two-sided {a row with both bounds is judged as two figures} -body {
+    set config [crossings::read_config crossings/crossings.toml]
+    set rules [crossings::figure_rules [dict get $config specs] {sp_lowgain}]
+    set notes {}
+    foreach figure {{sp_lowgain.gain_step_db (max)} {sp_lowgain.gain_step_db (min)}} {
+        set rule [dict get $rules $figure]
+        lappend notes [list [dict get $rule sense] [crossings::limit_at $rule tt] [crossings::limit_text $rule]]
+    }
+    set notes
+} -result {{max 14 {at most 14}} {min 10 {at least 10}}}
+
+test read-two-sided {one value of a two-sided row lands on both of its figures} -body {
+    set config [crossings::read_config crossings/crossings.toml]
+    set rules [crossings::figure_rules [dict get $config specs] {sp_lowgain}]
+    set directory [file join $scratch two_sided]
+    file delete -force $directory
+    file mkdir $directory
+    set chan [open [file join $directory values.csv] w]
+    puts $chan "row,where,value,unit,netlist"
+    foreach {row value} {gain_step 14.5 lowgain_s11_2400 -12 lowgain_s11_2480 -15 lowgain_k 3 lowgain_delta 0.99} {
+        puts $chan "$row,tt,$value,,extracted"
+    }
+    close $chan
+    set run [crossings::read_run $directory tt sp_lowgain $rules]
+    set summary [crossings::summarise $rules [dict map {figure pair} $run {dict create tt [lindex $pair 0]}] tt]
+    list [picked $summary {sp_lowgain.gain_step_db (max)}] [picked $summary {sp_lowgain.gain_step_db (min)}]
+} -result {{14.5 tt -0.5 {missed at 1 of 1}} {14.5 tt 4.5 met}}
+
 foreach {name config} {forward config.toml reversed config_reversed.toml} {
     test table-crossings-$name "worst over the crossings, $name order" -body {
         set table [crossings::tabulate [file join $cases $config] [file join $cases runs] $benches]

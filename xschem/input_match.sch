@@ -12,11 +12,12 @@ about 2500 um2} -40 -560 0 0 0.2 0.2 {}
 T {5 pF, 13 ohm at 2.4 GHz
 taken into the Lg resonance
 bottom plate c0 on RFIN} 560 -560 0 0 0.2 0.2 {}
-T {Lg and Ls tuned at tt with the
-core extracted, for the least S11
-at 2.44 GHz, the band centre, with
-Re(Zin) = gm Ls (Ctot - Cgd) / Ctot^2
-+ R(Lg) + R(Ls)} 1160 -560 0 0 0.2 0.2 {}
+T {Ls sets Re(Zin) = gm Ls (Ctot - Cgd) / Ctot^2
++ R(Lg) + R(Ls). Lg is taken with the core
+extracted for the best worst S11 at 2.40 and
+2.48 GHz over both gain modes and the four
+corners. Low gain resonates 3 to 6 % above
+high gain, and ff_cold in low gain sets it.} 1160 -560 0 0 0.2 0.2 {}
 N -200 -570 -200 -590 {lab=RFIN}
 N -200 -510 -200 -490 {lab=VSS}
 N 400 -570 400 -590 {lab=RFIN}
@@ -39,7 +40,7 @@ C {devices/lab_pin.sym} -200 -490 0 0 {name=l2 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 400 -540 0 0 {name=Cdc model=cap_mim_m3_1 W=25 L=25 MF=4 spiceprefix=X}
 C {devices/lab_pin.sym} 400 -590 0 0 {name=l3 sig_type=std_logic lab=RFIN}
 C {devices/lab_pin.sym} 400 -490 0 0 {name=l4 sig_type=std_logic lab=A}
-C {xschem/coil.sym} 1000 -540 0 0 {name=Lg L=6.45n spiceprefix=X}
+C {xschem/coil.sym} 1000 -540 0 0 {name=Lg L=7.1n spiceprefix=X}
 C {devices/lab_pin.sym} 1000 -590 0 0 {name=l5 sig_type=std_logic lab=A}
 C {devices/lab_pin.sym} 1000 -490 0 0 {name=l6 sig_type=std_logic lab=GATE}
 C {xschem/coil.sym} 1000 -340 0 0 {name=Ls L=0.7n spiceprefix=X}

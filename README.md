@@ -12,14 +12,18 @@ doc/datasheet.md, gives every figure at every corner for placing the IP.
  VDD ───────────────┬───────────────────────────── tank ──┐
                     Ld (coil, Q 10)                       Cdec
                     ├── C1 ──┬── RFOUT (50 ohm)            │
-            VCAS ── M2       C2                           VSS
+                    │        C2                           VSS
                     │        │
- RFIN ─ Cdc ─ Lg ── M1      VSS            input_match: Cdc, Lg, Ls
+ VCAS, GB ── M2a, M2b       VSS       GC ── M2c ── VDD
+                    │                        │
+                    ├──────── MID ───────────┘
+ RFIN ─ Cdc ─ Lg ── M1                    input_match: Cdc, Lg, Ls
               │     │
             Rfeed   Ls ── VSS
               │
  VG, VCAS ── cgm_bias ── startup ── enable ── EN
-             (Ma, Ma2, Mb, Mb2, Mc, M3, M4, M5, Rset)
+              │ VCASR
+             cascode_switch (GB, GC, Cgb, Cgc) ── LOWGAIN
 ```
 
 The bias loop is a beta multiplier with low-voltage cascodes. Ma is a 1/24
@@ -215,15 +219,16 @@ SIGNOFF PASS, and signoff/pending is empty.
 
 | Block | File | Contents |
 |---|---|---|
-| lna_pair | xschem/lna_pair.sch | M1 input device, M2 cascode |
-| cgm_bias | xschem/cgm_bias.sch | constant-gm loop, Rset, Rfeed, Ccas |
+| lna_pair | xschem/lna_pair.sch | M1 input device, the cascodes M2a, M2b and M2c on MID |
+| cgm_bias | xschem/cgm_bias.sch | constant-gm loop, Rset, Rfeed, Ccas, and the VCASR leg (M6 into Mcr) |
+| cascode_switch | xschem/cascode_switch.sch | the switches that put GB and GC on VCASR or VSS, and their local MIMs Cgb and Cgc |
 | startup | xschem/startup.sch | start-up of the loop, gated by EN |
 | enable | xschem/enable.sch | EN inverter and the power-down switches |
-| input_match | xschem/input_match.sch | Cdc (cap_mim_m3_1), Lg (6.45 nH) and Ls (0.7 nH) |
+| input_match | xschem/input_match.sch | Cdc (cap_mim_m3_1), Lg (7.1 nH) and Ls (0.7 nH) |
 | tank | xschem/tank.sch | Ld (2.8 nH), the C1 and C2 tap, supply decoupling |
 | coil | xschem/coil.sch | ideal L with the series R that gives Q = 10 at 2.4 GHz |
 | fixed_bias | xschem/fixed_bias.sch | replica legs and Rfeed fed from outside currents |
-| lna_core | spice/lna_core.spice, layout/lna_core.tcl | lna_pair, cgm_bias, startup, enable (the drawn core) |
+| lna_core | spice/lna_core.spice, layout/lna_core.tcl | lna_pair, cgm_bias, cascode_switch, startup, enable (the drawn core) |
 | pair estimates | spice/pair_estimates.spice | M1's gate resistance for both tops, the pair's extracted wiring for the fixed copy |
 | sugarmatch | spice/sugarmatch.spice, spice/sugarmatch_top.spice | the cells, and the top with the estimated routes to the coils |
 | sugarmatch_fixed | spice/sugarmatch_fixed.spice | the same LNA biased by fixed_bias |
@@ -238,6 +243,7 @@ signoff's netlist of the cells.
 | RFIN | in | 50 ohm RF input, DC blocked by Cdc |
 | RFOUT | out | 50 ohm RF output from the C1 and C2 tap, with no DC path inside |
 | EN | in | 1.8 V CMOS enable, high is on |
+| LOWGAIN | in | 1.8 V CMOS, high selects low gain (about 12 dB less) |
 | VDD, VSS | supply | 1.62 to 1.98 V |
 
 ## Benches

@@ -46,7 +46,7 @@ These tables come from `make datasheet-runs` and `make datasheet` on commit 98db
 | Source and load | 50 ohm |
 | Band | 2.400 to 2.4835 GHz |
 | EN | rises after the supply has settled; the enable figures hold for a 1 ns edge driven through 1 kohm |
-| Coils | Q of 10 at 2.4 GHz (Lg 6.45 nH, Ls 0.7 nH, Ld 2.8 nH) |
+| Coils | Q of 10 at 2.4 GHz (Lg 7.1 nH, Ls 0.7 nH, Ld 2.8 nH) |
 
 The four corners are tt (1.80 V, 27 C), ss_cold (1.62 V, -40 C, resistors
 and MIM high), ss_hot (1.62 V, 85 C, resistors and MIM high) and ff_cold
