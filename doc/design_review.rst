@@ -400,3 +400,85 @@ Review of the model and datasheet plan
        0.01 dB and 0.1 degrees.
      - tests/model.test (response case); rows model_s21_2400 and
        model_s21_2480 (at most 0.034 dB).
+
+Review of the gain-step plan
+----------------------------
+
+Unless a line says otherwise, its figures come from ``signoff run
+signoff/sugarmatch.toml`` on commit 3cbe8a9, with lna_core drawn and
+extracted, at tt, ss_cold, ss_hot and ff_cold.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 27 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - G1
+     - Cascode gates switched between VCAS and VSS need under 20 ohm at the
+       conducting gate for K, and then draw 1.7 to 4.5 pC from Ccas, which
+       drops VCAS to 0.6 V or below and brings back the enable overshoot.
+     - high
+     - The switched gates take VCASR, a rail of their own (M6, a copy of
+       M4, into Mcr, two copies of Mc, about 0.2 mA). GB and GC each carry
+       a local MIM of four 20.5 um units (about 3.4 pF), so the switches
+       are pfet_01v8_lvt of 12 um / 0.35 um and nfet_01v8 of 1 um / 0.15 um.
+       The loop's VCAS moves by at most 2.2 mV (ff_cold) on a mode change,
+       and the output settles within 0.5 dB in at most 88.8 ns (ss_cold).
+       The switch size and the leg current were each set by a failure at
+       ss_cold (doc/failures.rst).
+     - ``func.vcas_step_mv`` (row vcas_step_mv), ``func.gain_switch_ns``
+       (row gain_switch_ns) and ``func.tone_step_db`` (row
+       tone_gain_step, 11.6 to 12.1 dB); rows rollett_k (least 1.53 at
+       ff_cold) and lowgain_k (least 12.6 at ss_cold).
+   * - G2
+     - A low-gain input P1dB 6 dB above high gain's cannot come from
+       steering above MID, because M1's gate swing sets the compression in
+       both modes.
+     - high
+     - The mode is stated as what it gives: 12 dB less signal to the next
+       stage, with the input P1dB no worse than high gain's. The README
+       and the datasheet say so. A step ahead of M1 is left to a later
+       mode.
+     - ``make compression`` (benches/compression.spice, both modes at tt
+       and ss_cold, outside CI); its figures stand in the README beside
+       high gain's.
+   * - G3
+     - Switches that also took EN would switch a gate on every EN edge in
+       low gain and drain Ccas with the VCAS leg off, and no bench powered
+       up or re-enabled in low gain.
+     - high
+     - The switches follow LOWGAIN alone. benches/startup_lowgain.spice
+       raises LOWGAIN halfway up the supply ramp and pulses it low for 1 us
+       inside the 3 us EN-low interval, and judges all seven enables in
+       low gain: settling error at most 0.013 % (ss_hot), peak 1.000 at
+       every corner, band entry at most 604 ns (ss_hot).
+     - Rows bias_settling_lowgain, enable_peak_lowgain and
+       enable_settling_time_lowgain (``startup_lowgain``) at every corner.
+   * - G4
+     - In low gain MID's impedance falls, part of M1's Miller capacitance
+       goes and the input resonance rises, so a match centred on high gain
+       reads about -13 dB at 2.40 GHz at ff_cold.
+     - medium
+     - Lg was stepped from 6.45 to 7.25 nH on the extracted core and set
+       to 7.1 nH, which gives the best worst S11 at 2.40 and 2.48 GHz over
+       both modes and the four corners (doc/failures.rst). Low gain reads
+       -17.9 dB at 2.40 GHz at ff_cold and high gain -23.8 dB at 2.4 GHz at
+       ss_cold. Both sp decks print Im(Zin) and the frequency of the least
+       S11.
+     - Rows s11, lowgain_s11_2400 and lowgain_s11_2480 at every corner;
+       ``sp.s11_min_ghz``, ``sp_lowgain.s11_min_ghz``, ``sp.imzin_ohm``
+       and ``sp_lowgain.imzin_ohm``; ``make crossings`` (doc/crossings.rst).
+   * - G5
+     - MID was budgeted as its wiring alone (157 fF), while with the device
+       capacitances it is about 750 to 800 fF with its pole near 10 GHz,
+       where k_min lies.
+     - medium
+     - MID is judged by K on the drawn 84 fingers. Its extracted wiring is
+       181 fF (was 157 fF), mostly the drain columns of M2c. K is at least
+       1.53 in high gain (ff_cold) and 12.6 in low gain (ss_cold).
+     - Rows rollett_k and lowgain_k at every corner; ``make crossings``,
+       including ff_cold_1v98_rchigh (doc/crossings.rst).

@@ -280,3 +280,28 @@ from that leg, and at ss_cold the func bench on the schematic read 135 ns
 to low gain and 94 ns back to high gain. M6 was made a copy of M4
 (160 um / 1 um, about 0.2 mA) into two copies of Mc, which gives 83 ns and
 58 ns on the schematic and keeps VCASR at VCAS.
+
+Input match centred on high gain alone
+--------------------------------------
+
+With Lg at 6.45 nH, tuned before the gain step for the least S11 at
+2.44 GHz in high gain, the drawn gain-step core put the least S11 of low
+gain at 2.51 to 2.71 GHz against 2.45 to 2.55 GHz in high gain, because
+M2c into VDD lowers MID's impedance and removes part of M1's Miller
+capacitance. Low gain then read -13.3 dB at 2.40 GHz at ff_cold. Lg was
+stepped with the core extracted (sp and sp_lowgain at the four corners, in
+scratch copies of the drawn core), taking the worst S11 at 2.40 and
+2.48 GHz over both modes and the four corners:
+
+=====  ===============  ===========================  ====================
+Lg     Worst S11        Where                        Least S21 at 2.4 GHz
+=====  ===============  ===========================  ====================
+6.45   -13.3 dB         low gain, ff_cold, 2.40 GHz  14.08 dB (ss_cold)
+6.80   -15.5 dB         low gain, ff_cold, 2.40 GHz  14.03 dB (ss_cold)
+6.95   -16.6 dB         low gain, ff_cold, 2.40 GHz  14.01 dB (ss_cold)
+7.10   -17.9 dB         low gain, ff_cold, 2.40 GHz  13.98 dB (ss_cold)
+7.25   -17.3 dB         high gain, tt, 2.48 GHz      13.95 dB (ss_cold)
+=====  ===============  ===========================  ====================
+
+Lg is now 7.1 nH, where the two modes' worst cases nearly meet. High gain's
+least S11 moves to 2.32 to 2.45 GHz and low gain's to 2.38 to 2.56 GHz.

@@ -63,49 +63,119 @@ and gate capacitance, which no bias removes. There the fixed copy reads
 0.6 dB better, so the loop buys no margin on the worst S11 of these
 corners.
 
+## Gain step
+
+LOWGAIN high hands the next stage about 12 dB less signal, for when a strong
+blocker would overdrive the mixer and baseband behind the LNA. The cascode is
+split into three devices of the same finger geometry on MID, the node above
+M1: M2a (12 fingers) always drains into the tank, M2b (36 fingers) drains
+into the tank in high gain, and M2c (36 fingers) drains into VDD in low gain.
+The off one of M2b and M2c has its gate at VSS. In both modes 48 fingers
+carry M1's current, so the supply current and the bias loop stay as they
+are, and in low gain the tank sees 12/48 of the signal current.
+
+The switched gates GB and GC take their voltage from VCASR, a copy of the
+M5-into-Mc leg (M6 into Mcr, about 0.2 mA), so the loop's VCAS and Ccas
+never supply switching charge. Each gate carries its own 3.4 pF MIM, which
+grounds it at RF, so the switches can be small. The switches follow LOWGAIN
+alone, and an EN edge never moves them.
+
+The mode does not raise the input P1dB. Steering acts above MID, so M1 sees
+the same gate swing in both modes, and M1's compression sets the input P1dB
+in both. Use it to protect the stages after the LNA. A step ahead of M1, such
+as a switched attenuator at RFIN, would be needed to protect the LNA itself.
+
+| Figure, worst of the four corners | High gain | Low gain |
+|---|---|---|
+| S21 at 2.44 GHz | 13.46 to 15.69 dB | 1.84 to 3.61 dB |
+| Step at 2.44 GHz (row gain_step, 10 to 14 dB) | | 11.62 dB (ss_cold) to 12.11 dB (ff_cold) |
+| Change of S21's phase at 2.44 GHz | | -2.8 to -4.9 degrees |
+| S11 at 2.40 GHz (rows s11, lowgain_s11_2400) | -23.8 dB (ss_cold) | -17.9 dB (ff_cold) |
+| S11 at 2.48 GHz (row lowgain_s11_2480 in low gain) | -18.7 dB (tt) | -21.8 dB (ss_cold) |
+| Frequency of the least S11 | 2.32 to 2.45 GHz | 2.38 to 2.56 GHz |
+| Im(Zin) | -5.0 to 6.2 ohm at 2.4 GHz | -9.6 to 5.0 ohm at 2.44 GHz |
+| Noise figure at 2.4 GHz | 1.70 to 2.94 dB | 5.92 to 7.53 dB |
+| Rollett K, least from 0.1 to 10 GHz | 1.53 (ff_cold) | 12.6 (ss_cold) |
+| Input P1dB at 2.44 GHz, tt | -10.5 dBm | -7.3 dBm |
+| Input P1dB at 2.44 GHz, ss_cold | -11.6 dBm | -10.4 dBm |
+
+| Mode change | Worst of the four corners | Limit |
+|---|---|---|
+| Output within 0.5 dB after LOWGAIN rises (to low gain) | 88.8 ns (ss_cold) | 100 ns (row gain_switch_ns) |
+| Output within 0.5 dB after LOWGAIN falls (to high gain) | 61.8 ns (ss_cold) | 100 ns (row gain_switch_ns) |
+| Movement of the loop's VCAS | 2.2 mV (ff_cold) | 10 mV (row vcas_step_mv) |
+| Step of the tone's gain at the end of each hold | 11.63 dB (ss_cold) | 10 to 14 dB (row tone_gain_step) |
+
+The figures come from `signoff run signoff/sugarmatch.toml` on commit
+3cbe8a9 with the core extracted (the sp, sp_lowgain, noise and func
+benches), except the low-gain noise figure, which comes from `signoff sim
+signoff/sugarmatch.toml noise_lowgain` at the four corners on the same
+circuits, and the input P1dB, which comes from `make compression` on the
+same circuits outside CI. The noise figure rises in low gain because the
+tank and load noise are referred through 12 dB less gain. The staircase
+holds each level for 100 ns, because a strong tone moves M1's gate bias
+through Rfeed with a time constant of 56 to 67 ns. It reads each level over
+24 cycles from 20 ns and from 90 ns after the step, and takes the P1dB from
+the later reading. The two differ by at most 0.12 dB (low gain, ss_cold).
+
 ## Results
 
 Every locked row of the specification is met at tt, ss_cold, ss_hot and
 ff_cold with the core drawn and extracted, and so is every row of the
 project's own. The extracted column comes from `signoff run
-signoff/sugarmatch.toml` on commit 091af84, which ends SIGNOFF PASS, with
-lna_core extracted from build/layout/lna_core.gds and input_match and tank
-on their schematics (signoff labels these rows "met on the schematic"
-because two of the three cells have no layout). The schematic column comes
-from `signoff sim signoff/sugarmatch.toml sp noise startup func --corner
-tt,ss_cold,ss_hot,ff_cold --schematic` on commit 7229af8, which holds the
-same circuits and benches. Lg and Ld are tuned on the extracted core, so the
-schematic's band sits higher. Each cell gives the worst of the four corners
-and where it occurs. The model rows exist only on the extracted circuit.
+signoff/sugarmatch.toml` on commit 3cbe8a9, with lna_core extracted from
+build/layout/lna_core.gds and input_match and tank on their schematics
+(signoff labels these rows "met on the schematic" because two of the three
+cells have no layout). The schematic column comes from `signoff sim
+signoff/sugarmatch.toml sp sp_lowgain noise noise_lowgain startup
+startup_lowgain func --corner tt,ss_cold,ss_hot,ff_cold --schematic` on the
+same circuits and benches, which does not run the mismatch samples, the
+fixed-current copy or the model. Lg and Ld are tuned on the extracted core,
+so the schematic's band sits higher. Each cell gives the worst of the four
+corners and where it occurs, except the rows held at tt alone.
 
 | Figure | Limit | Schematic | Extracted core |
 |---|---|---|---|
-| S11 at 2.4 GHz | at most -10 dB | -13.7 dB (ff_cold) | -16.7 dB (ff_cold) |
-| S11 over 10 mismatch samples at tt | at most -10 dB | -18.7 dB | -26.3 dB |
-| S21 at 2.4 GHz | at least 11 dB | 14.5 dB (ss_cold) | 14.1 dB (ss_cold) |
-| S12 at 2.4 GHz | at most -25 dB | -38.4 dB (tt) | -37.6 dB (tt) |
-| Rollett K, least from 0.1 to 10 GHz | above 1 | 2.87 (ff_cold) | 1.36 (ff_cold) |
+| S11 at 2.4 GHz | at most -10 dB | -18.3 dB (ff_cold) | -23.8 dB (ss_cold) |
+| S11 over 10 mismatch samples at tt | at most -10 dB | | -25.2 dB |
+| S21 at 2.4 GHz | at least 11 dB | 14.5 dB (ss_cold) | 14.0 dB (ss_cold) |
+| S12 at 2.4 GHz | at most -25 dB | -39.4 dB (tt) | -38.7 dB (tt) |
+| Rollett K, least from 0.1 to 10 GHz | above 1 | 3.15 (ff_cold) | 1.53 (ff_cold) |
 | abs(Delta), greatest from 0.1 to 10 GHz | below 1 | 0.9919 (ss_hot) | 0.9919 (ss_hot) |
-| Noise figure at 2.4 GHz | at most 4.0 dB | 2.78 dB (ss_hot) | 2.83 dB (ss_hot) |
-| Noise figure at tt (stretch) | at most 3.0 dB | 2.24 dB | 2.25 dB |
-| Bias current error from 1 us after each enable | at most 2 % | 0.011 % (ss_hot) | 0.011 % (ss_hot) |
-| Supply power at tt | at most 12 mW | 8.84 mW | 8.76 mW |
-| Transducer gain of a -30 dBm 2.44 GHz tone | at least 11 dB | 14.1 dB (ss_cold) | 13.6 dB (ss_cold) |
-| Model S21 error at 2.40 GHz | at most 0.5 dB | | 0.034 dB (ss_cold) |
-| Model S21 error at 2.48 GHz | at most 0.5 dB | | 0.031 dB (tt) |
-| IIP3 on the model (stretch) | at least -12 dBm | | -3.2 dBm (ss_cold) |
+| Noise figure at 2.4 GHz | at most 4.0 dB | 2.87 dB (ss_hot) | 2.94 dB (ss_hot) |
+| Noise figure at tt (stretch) | at most 3.0 dB | 2.31 dB | 2.34 dB |
+| Bias current error from 1 us after each enable | at most 2 % | 0.013 % (ss_hot) | 0.013 % (ss_hot) |
+| Supply power at tt | at most 12 mW | 9.17 mW | 9.09 mW |
+| Transducer gain of a -30 dBm 2.44 GHz tone, tt | at least 11 dB | 15.6 dB | 15.3 dB |
+| Transducer gain of a -30 dBm 2.44 GHz tone | at least 11 dB | 14.0 dB (ss_cold) | 13.4 dB (ss_cold) |
+| Model S21 error at 2.40 GHz | at most 0.5 dB | | 0.035 dB (ss_cold) |
+| Model S21 error at 2.48 GHz | at most 0.5 dB | | 0.032 dB (tt) |
+| IIP3 on the model (stretch) | at least -12 dBm | | -2.7 dBm (ss_cold) |
 | Start-up gate at the end of every on interval (own row) | at most 100 mV | 0.0044 mV (ss_hot) | 0.0039 mV (ss_hot) |
-| Time into the 2 % band after each enable (own row) | at most 1000 ns | 593 ns (ss_hot) | 594 ns (ss_hot) |
-| Peak supply current over its final value (own row) | at most 1.5 | 1.0003 (ss_cold) | 1.051 (ss_cold) |
-| Least S21 of the model, 2.40 to 2.48 GHz (own row) | at least 11 dB | | 13.04 dB (ss_cold) |
-| Model NF error at 2.44 GHz (own row) | at most 0.2 dB | | 0.010 dB (ss_hot) |
-| Model enable delay error (own row) | at most 2 ns | | 0.18 ns (ss_cold) |
-| S11 of the fixed-current copy (printed only) | | | -17.3 dB (ff_cold), schematic copy |
+| Time into the 2 % band after each enable (own row) | at most 1000 ns | 607 ns (ss_hot) | 604 ns (ss_hot) |
+| Peak supply current over its final value (own row) | at most 1.5 | 1.000 | 1.000 |
+| Least S21 of the model, 2.40 to 2.48 GHz (own row) | at least 11 dB | | 12.79 dB (ss_cold) |
+| Model NF error at 2.44 GHz (own row) | at most 0.2 dB | | 0.011 dB (ss_hot) |
+| Model enable delay error (own row) | at most 2 ns | | 0.16 ns (ss_hot) |
+| Step, high gain less low gain at 2.44 GHz (own row) | 10 to 14 dB | 11.43 dB (ss_cold) | 11.62 dB (ss_cold) |
+| S11 at 2.40 GHz in low gain (own row) | at most -10 dB | -14.4 dB (ff_cold) | -17.9 dB (ff_cold) |
+| S11 at 2.48 GHz in low gain (own row) | at most -10 dB | -17.6 dB (ff_cold) | -21.8 dB (ss_cold) |
+| Rollett K in low gain (own row) | above 1 | 62.5 (ff_cold) | 12.6 (ss_cold) |
+| abs(Delta) in low gain (own row) | below 1 | 0.9918 (ss_hot) | 0.9919 (ss_hot) |
+| Output within 0.5 dB after a LOWGAIN edge (own row) | at most 100 ns | 83.1 ns (ss_cold) | 88.8 ns (ss_cold) |
+| Step of the tone's gain at the end of each hold (own row) | 10 to 14 dB | 11.44 dB (ss_cold) | 11.63 dB (ss_cold) |
+| Movement of the loop's VCAS on a LOWGAIN edge (own row) | at most 10 mV | 2.1 mV (tt) | 2.2 mV (ff_cold) |
+| Bias current error after each enable in low gain (own row) | at most 2 % | 0.013 % (ss_hot) | 0.013 % (ss_hot) |
+| Peak supply current in low gain (own row) | at most 1.5 | 1.000 | 1.000 |
+| Time into the 2 % band in low gain (own row) | at most 1000 ns | 606 ns (ss_hot) | 604 ns (ss_hot) |
+| S11 of the fixed-current copy (printed only) | | | -21.2 dB (ss_cold), schematic copy |
 
-The peak of 1.051 at ss_cold on the extracted core is the first enable
-after power-up, when Ccas starts empty. doc/datasheet.md gives every figure
-at every corner, the band edges, the mismatch and supply spread of the
-current, the enable times and the model's parameters.
+The core before the gain step peaked at 1.051 on the first enable at
+ss_cold. The drawn gain-step core peaks at 1.000 at every corner in both
+modes. doc/datasheet.md gives the figures at every corner, the band edges,
+the mismatch and supply spread of the current, the enable times and the
+model's parameters, from runs on the core before the gain step (its own
+section on the gain step aside).
 
 ![S-parameters at tt](doc/plots/sparams_tt.png)
 

@@ -34,6 +34,7 @@ These tables come from `make datasheet-runs` and `make datasheet` on commit 98db
 | RFIN | in | 50 ohm RF input, DC blocked by a 5 pF MIM capacitor |
 | RFOUT | out | 50 ohm RF output from the capacitive tap of the drain tank, with no DC path inside |
 | EN | in | 1.8 V CMOS enable, high is on |
+| LOWGAIN | in | 1.8 V CMOS, high selects low gain, about 12 dB less |
 | VDD | supply | 1.62 to 1.98 V |
 | VSS | supply | ground and substrate |
 
@@ -248,6 +249,45 @@ that holds each tone level for about 10 ns.
 The cubic is fitted below the 1 dB point, where model and transistors
 agree within 0.1 dB. Past it the transistors compress faster, by about
 0.8 dB at -7 dBm at tt, so the model reads strong blockers optimistically.
+
+## Gain step
+
+LOWGAIN high steers 36 of the 48 cascode fingers' signal current into VDD,
+so the next stage gets about 12 dB less signal. The mode protects the mixer
+and baseband behind the LNA. It does not raise the input P1dB, which M1's
+own gate swing sets in both modes, and its input P1dB is no worse than high
+gain's. The figures below come from `signoff run signoff/sugarmatch.toml`
+on commit 3cbe8a9 (extracted), `signoff sim` of noise_lowgain on the same
+circuits (extracted), and `make compression` on the same circuits
+(extracted, outside CI). The other tables of this datasheet come from the
+core before the gain step, in high gain, on the commit named above them.
+
+| Figure, extracted | tt | ss_cold | ss_hot | ff_cold |
+|---|---|---|---|---|
+| Step, high gain less low gain at 2.44 GHz (dB) | 11.75 | 11.62 | 11.63 | 12.11 |
+| Change of S21's phase at 2.44 GHz (degrees) | -4.9 | -2.8 | -2.9 | -3.3 |
+| S21 at 2.44 GHz, high gain (dB) | 15.36 | 13.46 | 13.75 | 15.69 |
+| S21 at 2.44 GHz, low gain (dB) | 3.61 | 1.84 | 2.12 | 3.58 |
+| S11 at 2.40 GHz, high gain (dB) | -26.1 | -23.8 | -25.9 | -25.6 |
+| S11 at 2.40 GHz, low gain (dB) | -27.7 | -34.8 | -38.8 | -17.9 |
+| S11 at 2.48 GHz, low gain (dB) | -27.9 | -21.8 | -24.6 | -23.5 |
+| Frequency of the least S11, high gain (GHz) | 2.35 | 2.32 | 2.34 | 2.45 |
+| Frequency of the least S11, low gain (GHz) | 2.44 | 2.38 | 2.41 | 2.56 |
+| Im(Zin) at 2.44 GHz, low gain (ohm) | -0.2 | 5.0 | 2.6 | -9.6 |
+| NF at 2.40 GHz, high gain (dB) | 2.34 | 2.11 | 2.94 | 1.70 |
+| NF at 2.40 GHz, low gain (dB) | 6.42 | 5.97 | 7.53 | 5.92 |
+| Rollett K, least from 0.1 to 10 GHz, low gain | 16.1 | 12.6 | 12.8 | 23.0 |
+| Time to within 0.5 dB, to low gain (ns) | 54.8 | 88.8 | 72.0 | 40.5 |
+| Time to within 0.5 dB, to high gain (ns) | 33.1 | 61.8 | 42.9 | 26.5 |
+| Movement of the loop's VCAS (mV) | 2.1 | 1.7 | 1.6 | 2.2 |
+| Input P1dB at 2.44 GHz, high gain (dBm) | -10.5 | -11.6 | not run | not run |
+| Input P1dB at 2.44 GHz, low gain (dBm) | -7.3 | -10.4 | not run | not run |
+
+The switching times run from LOWGAIN crossing VDD/2 to the last entry of
+the output envelope, taken over each whole cycle of a -30 dBm tone, into
+0.5 dB of its final value. The input P1dB comes from a staircase that holds
+each level for 100 ns, long enough for M1's gate bias to follow the tone
+through Rfeed. It was run at tt and ss_cold only.
 
 ## Behavioural model
 
