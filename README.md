@@ -188,29 +188,34 @@ enables, and then re-enables after EN-low intervals of 3 us, 5 ns, 20 ns,
 
 ## Drawn core
 
-The core (input pair, cascode, bias loop with its replica, start-up and
-enable) is drawn by layout/lna_core.tcl, a Magic script that places the
-kit's device generators and paints the wires. `signoff run
-signoff/lna_core.toml` on commit 98dbfe3 ends SIGNOFF PASS: zero errors in
-the kit's KLayout deck and in Magic's full rules, an LVS match, the
-capacitance extraction, and S11 at 2.4 GHz with the core extracted at every
-corner. The core takes 5956 um² (lna_core.area_um2 from that run, about
-95 um × 63 um). Lg, Ls, Ld, Cdc and the tap capacitors stay outside it.
+The core (input pair, the three cascodes, the bias loop with its replica and
+the VCASR leg, the cascode switches with their MIMs, start-up and enable) is
+drawn by layout/lna_core.tcl, a Magic script that places the kit's device
+generators and paints the wires. `signoff run signoff/lna_core.toml` on
+commit e747bc8 ends SIGNOFF PASS: zero errors in the kit's KLayout deck and
+in Magic's full rules, an LVS match, the capacitance extraction, and S11 at
+2.4 GHz with the core extracted at every corner. The core takes 11341 um²
+(lna_core.area_um2 from that run, 95.0 um × 119.4 um). Lg, Ls, Ld, Cdc and
+the tap capacitors stay outside it.
 
 ![Drawn core](doc/plots/lna_core_layout.png)
 
 | Part | Placement |
 |---|---|
 | M1 | four rows of 24 fingers of 5 um / 0.15 um at the west edge, GATE on the west |
-| M2 | two rows of 24 fingers above M1, DRAIN on the north |
+| M2a, M2b, M2c | three rows of seven 4-finger units above M1, each row B C C A B B C (A M2a, B M2b, C M2c), so the centroids of the 12, 36 and 36 fingers coincide and B and C share their spread; DRAIN on the north |
 | Ma, Mb | one common-centroid row of 4 A and 16 B one-finger units with a dummy at each end, beside M1 in the same orientation |
 | M3, M4, M5, Ms | one row of 10 um / 1 um fingers, M3 and M4 alternating, dummies at both ends |
+| M6, Mcr | M6 over the middle of the mirror row, Mcr as two copies of Mc below it |
 | Ccas | 2 × 2 MIM units of 20.5 um, carried with m = 4 in the sheet |
+| Cgb, Cgc | one 4 × 2 array of 20.5 um MIM units on the north edge, its columns taken GB, GC, GB, GC |
+| cascode switches | above the west end of the mirror row, LOWGAIN on the west edge |
 | start-up, enable | a strip along the south edge, EN there |
 
-The extracted GATE net carries 49.9 fF, of which the route adds about
-26 fF. The cascode node MID carries 157 fF, mostly to M1's source strap.
-M1's poly gate resistance (5.6 ohm) is simulated as an estimate in
+The extracted GATE net carries 50.5 fF of wiring. The cascode node MID
+carries 181 fF (157 fF before the third cascode), mostly to M1's source
+strap, and M2c's drain columns add 15 fF of it to VDD. M1's poly gate
+resistance (5.6 ohm) is simulated as an estimate in
 spice/pair_estimates.spice, because the kit's model and the
 capacitance-only extraction both leave it out. Rollett K is lower with the
 core extracted than on the schematic because the kit's transistor model
@@ -323,21 +328,26 @@ signoff's netlist of the cells.
 | sp | benches/sp.spice | s11_db, s21_db, s12_db, s22_db at 2.4 GHz, S11 and S21 at 2.40, 2.44 and 2.48 GHz, the frequencies of the least S11 and greatest S21, Re and Im of Zin, headroom; k_min and delta_max from tcl/stability.tcl |
 | noise | benches/noise.spice | nf_db at 2.4 GHz, with the source referred to 290 K at every corner, and NF from 2.2 to 2.6 GHz for the plot |
 | startup | benches/startup.spice | settle_pct, settle_ns and peak_ratio over seven judged enables, each enable's entry time from its edge and from EN crossing VDD/2, power_mw, off_ua, startup_gate_mv, vg90_ns |
-| func | benches/func.spice | gain_db of a -30 dBm 2.44 GHz tone after power-up |
+| sp_lowgain | benches/sp_lowgain.spice | the same S-parameters in low gain, Im(Zin) and the frequency of the least S11, and gain_step_db and phase_step_deg against high gain at 2.44 GHz; k_min and delta_max from tcl/stability.tcl |
+| noise_lowgain | benches/noise_lowgain.spice | nf_db at 2.40 GHz and nf_2440_db in low gain, binds no row |
+| startup_lowgain | benches/startup_lowgain.spice | the startup figures with LOWGAIN high at every enable, after one LOWGAIN edge during the ramp and a 1 us LOWGAIN-low pulse while EN is low |
+| func | benches/func.spice | gain_db of a -30 dBm 2.44 GHz tone after power-up, then LOWGAIN high for 300 ns and low for 300 ns; tcl/gain_switch.tcl prints lowgain_gain_db, switch_to_low_ns, switch_to_high_ns, gain_switch_ns, tone_step_db and vcas_step_mv from the envelope of each whole cycle |
+| compression | benches/compression.spice | input P1dB from eleven tone levels held 100 ns each, run by `make compression` in both modes at tt and ss_cold, outside CI and binding no row |
 | fixed | benches/fixed.spice | s11_db, Re and Im of Zin of the fixed-current copy |
 | model | model/extract.tcl (a command) | s21_err_2400_db, s21_err_2480_db, iip3_dbm, s21_min_db, nf_err_db, delay_err_ns, the fitted parameters and the transistors' figures beside them |
 | op | benches/op.spice | gm(Ma)·Rset and leg currents, schematic only, binds no row |
 
 The benches probe only VG, VCAS and KICK inside the core, which are nets of
 lna_core and labelled in the layout's top cell, so they run unchanged on the
-extracted core. The startup bench caps its time step with a step guide for
+extracted core. Every bench drives LOWGAIN through 1 kohm, low unless its
+name says otherwise. The startup bench caps its time step with a step guide for
 1 us after each judged enable, so that the first enable's peak does not
 depend on the integrator (doc/failures.rst).
 
 ## Planted faults
 
 Each fault is a patch in tests/faults that `signoff run` applies to a copy,
-rebuilds, and must see fail. All five were caught in the runs named under
+rebuilds, and must see fail. All six were caught in the runs named under
 Results and Drawn core.
 
 | Fault | Slip | Caught by |
@@ -346,7 +356,8 @@ Results and Drawn core.
 | startup_once | the sense node's pull-down chain replaced by one MIM unit, so the start-up fires at the first enable only | row bias_settling |
 | bias_unit_swap | one letter of the common-centroid pattern swapped, so Ma has 5 units and Mb 15 | LVS of lna_core |
 | model_input_halved | the model takes its input as the source EMF and halves it, so its gain falls by 6 dB | row model_s21_2400 |
-| tank_coil_slip | the tank coil Ld entered as 3.8 nH instead of 2.8 nH, which moves the transistors and the model alike | row s21_min_db (8.1 dB at ss_cold) |
+| tank_coil_slip | the tank coil Ld entered as 3.8 nH instead of 2.8 nH, which moves the transistors and the model alike | row s21_min_db (7.9 dB at ss_cold) |
+| cascode_drain_slip | M2c's drain tied to DRAIN instead of VDD, in the sheet and the layout, so low gain keeps all 84 fingers in the tank | row gain_step (-0.008 dB at ff_cold) |
 
 The datasheet is doc/datasheet.md. The design review is kept in
 doc/design_review.rst, the crossings in doc/crossings.rst, and the design
