@@ -92,15 +92,17 @@ proc gain_switch::read_rows {chan path} {
             incr position
         }
 
-        # time and cycle must both rise from row to row
+        # Let two rows share a time, since wrdata keeps ten digits and
+        # ngspice can step closer than that at a breakpoint. A zero-width step
+        # adds nothing to a cycle's integral.
         set time [lindex $line $time_index]
         set cycle [lindex $line $cycle_index]
         if {$previous ne ""} {
             lassign $previous previous_time previous_cycle
-            if {$time <= $previous_time} {
+            if {$time < $previous_time} {
                 error "$path: line $line_number: time does not rise ($previous_time then $time)"
             }
-            if {$cycle <= $previous_cycle} {
+            if {$cycle < $previous_cycle} {
                 error "$path: line $line_number: cycle does not rise ($previous_cycle then $cycle)"
             }
         }

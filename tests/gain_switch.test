@@ -47,11 +47,16 @@ set gain_switch::quiet 1
 #
 # In both, VCAS carries 1 mV of ripple over cycle 9, which its mean over
 # that cycle, the reference of the first edge, cancels.
+# repeated_time.txt is to_low_first.txt with one row written twice, as
+# wrdata prints two steps that lie closer than its digits, and gives the
+# same figures.
 set known {
     to_low_first.txt  {lowgain_gain_db 13.979400086720377 switch_to_low_ns 4.5 switch_to_high_ns 5.5
                        gain_switch_ns 5.5 tone_step_db 12.041199826559248 vcas_step_mv 7}
     to_high_first.txt {lowgain_gain_db 13.979400086720377 switch_to_low_ns 6.5 switch_to_high_ns 5.5
                        gain_switch_ns 6.5 tone_step_db 12.041199826559248 vcas_step_mv 9}
+    repeated_time.txt {lowgain_gain_db 13.979400086720377 switch_to_low_ns 4.5 switch_to_high_ns 5.5
+                       gain_switch_ns 5.5 tone_step_db 12.041199826559248 vcas_step_mv 7}
 }
 
 # Compare to a tolerance, return a mismatch note or nothing

@@ -115,6 +115,10 @@ set high_columns {time vdd vg lowgain vcas cycle source rfout}
 write_lines to_low_first.txt [list $header {*}$to_low_lines]
 write_lines to_high_first.txt [list [header $high_columns] {*}[lines $to_high $high_columns]]
 
+# Repeat one row of the LOWGAIN-rising waveform, as wrdata prints two steps
+# closer than its ten digits
+write_lines repeated_time.txt [list $header {*}[lrange $to_low_lines 0 100] {*}[lrange $to_low_lines 100 end]]
+
 # Cut the LOWGAIN-rising waveform short at either end
 proc span {lines first last} {
     lrange $lines [expr {int($first * $::rows_per_cycle)}] [expr {int($last * $::rows_per_cycle)}]
