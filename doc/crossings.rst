@@ -36,8 +36,8 @@ fs_hot_1v62_rclow    fs       1.62   85      low
 Running the crossings
 ---------------------
 
-To run every bench (sp, noise, startup, func and fixed) once at each
-crossing and print the table, use::
+To run the benches sp, noise, startup, func, fixed, sp_lowgain and
+startup_lowgain once at each crossing and print the table, use::
 
     make crossings
 
@@ -74,115 +74,220 @@ read as a pass or as zero. The tests in ``tests/crossings.test`` run under
 Results
 -------
 
-The figures below come from ``make crossings`` on commit 091af84 (the nine
-crossings) and ``make crossings-locked`` on commit f2562e6 (the four
-sign-off corners), with lna_core drawn and extracted (``signoff extract`` on
-build/layout/lna_core.gds) and input_match and tank on the schematic. The
-two commits hold the same circuits and benches, since f2562e6 adds only
-documents, the datasheet script and make targets, and the tree of the
-first run differed from 091af84 only in those files. signoff's own files
-label these runs "schematic" because two of the three cells have no
-layout. Every row is met at every crossing. No miss is listed.
+The figures below come from ``make crossings-runs`` at the nine crossings
+and at the four sign-off corners, run five at a time, and ``make
+crossings-table``, on commits e747bc8 to 3667dda. Those commits hold the
+same circuits and benches. Between them only documents, the tt model
+parameters and the func bench's post step changed, and the post step change
+(two rows at one printed time are taken) was made because the first func
+run at ss_cold_1v62_rclow stopped on such a pair, after which that run was
+repeated. lna_core is drawn and extracted (``signoff extract`` on
+build/layout/lna_core.gds), and input_match and tank are on the schematic.
+signoff's own files label these runs "schematic" because two of the three
+cells have no layout. A row with both a least and a greatest value, such as
+the gain step, is judged as two figures, one for each bound.
 
-Every figure at every corner (S11, S21, S12 at 2.4 GHz; K and \|Delta\|
-over 0.1 to 10 GHz):
+One row is missed at one crossing, and it is listed, not mended:
 
-===================  =========  =========  =========  ========  ============  ===========  ==================  ================  ============  ============  =======================  =================  ==================
-Corner               sp.s11_db  sp.s21_db  sp.s12_db  sp.k_min  sp.delta_max  noise.nf_db  startup.settle_pct  startup.power_mw  func.gain_db  fixed.s11_db  startup.startup_gate_mv  startup.settle_ns  startup.peak_ratio
-===================  =========  =========  =========  ========  ============  ===========  ==================  ================  ============  ============  =======================  =================  ==================
-tt                   -27.815    15.281     -37.635    1.658     0.99144       2.2514       0.0001747           8.7627            15.384        -28.302       0.0010544                416.43             1
-ss_cold              -32.53     14.138     -39.916    1.7017    0.99166       2.0123       0.0052572           4.9968            13.636        -23.261       4.8676e-06               554.82             1.0508
-ss_hot               -26.538    14.414     -40.079    1.6548    0.99194       2.8252       0.011359            6.9236            13.917        -26.39        0.0039363                594.38             1
-ff_cold              -16.685    15.026     -38.06     1.3587    0.99072       1.6351       4.4779e-06          11.819            15.503        -17.29        0.00018307               300.15             1
-ss_cold_1v62_rclow   -21.2      14.249     -40        1.7696    0.99031       1.8578       7.2513e-06          6.9399            14.726        -20.724       4.8557e-06               379.13             1.0025
-ss_hot_1v62_rclow    -19.702    14.487     -40.138    1.7152    0.99063       2.6236       1.819e-05           9.4969            14.975        -20.73        0.0037701                430.13             1
-ff_hot_1v62_rchigh   -39.238    14.052     -35.248    1.6657    0.99242       2.6534       0.0069366           8.7236            13.627        -31.287       0.076882                 530.38             1
-ff_hot_1v62_rclow    -21.513    14.008     -34.497    1.6245    0.99122       2.4868       1.1092e-05          11.947            14.374        -18.849       0.073838                 346                1
-ff_cold_1v98_rchigh  -23.966    15.517     -38.238    1.2846    0.99202       1.7233       0.0027764           8.6791            15.115        -24.363       0.00022395               487.12             1
-tt_1v62              -29.502    15.021     -37.327    1.7331    0.99147       2.2925       0.00031495          7.4567            15.107        -29.725       0.00072292               451.79             1
-tt_1v98              -26.211    15.51      -37.923    1.5966    0.99142       2.2159       0.00011383          10.148            15.628        -27.132       0.0015503                398.16             1
-sf_cold_1v62_rchigh  -34.042    14.362     -38.372    1.3462    0.9919        1.9297       0.0048642           5.2317            13.939        -28.729       3.6971e-06               536.13             1
-fs_hot_1v62_rclow    -22.327    14.551     -37.423    1.9634    0.99087       2.5437       1.4354e-05          10.384            14.965        -22.291       0.066985                 382.48             1
-===================  =========  =========  =========  ========  ============  ===========  ==================  ================  ============  ============  =======================  =================  ==================
+=====================  ===================  ========  ========
+Row                    Corner               Value     Limit
+=====================  ===================  ========  ========
+gain_switch_ns (func)  sf_cold_1v62_rchigh  113.8 ns  100 ns
+=====================  ===================  ========  ========
+
+High gain at every corner (S11, S21, S12 and NF at 2.4 GHz; K and \|Delta\|
+over 0.1 to 10 GHz; the transient gain of a -30 dBm tone):
+
+===================  =========  =========  =========  ========  ============  ===========  ============  ============
+Corner               sp.s11_db  sp.s21_db  sp.s12_db  sp.k_min  sp.delta_max  noise.nf_db  func.gain_db  fixed.s11_db
+===================  =========  =========  =========  ========  ============  ===========  ============  ============
+tt                   -26.08     15.285     -38.707    2.0786    0.99137       2.3434       15.335        -23.672
+ss_cold              -23.812    13.98      -41.193    2.2117    0.99158       2.1109       13.425        -21.205
+ss_hot               -25.853    14.27      -41.346    2.1466    0.99188       2.9447       13.72         -23.781
+ff_cold              -25.57     15.225     -39.171    1.5332    0.99062       1.7013       15.676        -27.508
+ss_cold_1v62_rclow   -34.531    14.323     -41.189    2.2133    0.9902        1.9387       14.772        -33.981
+ss_hot_1v62_rclow    -29.288    14.571     -41.325    2.1364    0.99055       2.7228       15.031        -35.612
+ff_hot_1v62_rchigh   -21.636    13.927     -36.162    2.072     0.99235       2.7563       13.45         -20.071
+ff_hot_1v62_rclow    -25.932    14.106     -35.225    1.9383    0.99113       2.5769       14.43         -20.442
+ff_cold_1v98_rchigh  -32.178    15.509     -39.467    1.4235    0.99195       1.7972       15.051        -26.795
+tt_1v62              -24.969    15.006     -38.371    2.1934    0.9914        2.3867       15.039        -22.891
+tt_1v98              -27.041    15.53      -39.022    1.9834    0.99134       2.306        15.598        -24.472
+sf_cold_1v62_rchigh  -22.086    14.24      -39.531    1.6189    0.99181       2.0159       13.763        -20.686
+fs_hot_1v62_rclow    -32.017    14.623     -38.39     2.4337    0.99079       2.6427       15.002        -26.444
+===================  =========  =========  =========  ========  ============  ===========  ============  ============
+
+Start-up and enable in high gain:
+
+===================  ==================  ================  =======================  =================  ==================
+Corner               startup.settle_pct  startup.power_mw  startup.startup_gate_mv  startup.settle_ns  startup.peak_ratio
+===================  ==================  ================  =======================  =================  ==================
+tt                   0.00017478          9.0929            0.0010544                420.55             1
+ss_cold              0.0061345           5.1856            4.8676e-06               564.9              1
+ss_hot               0.012863            7.1846            0.0039363                603.92             1
+ff_cold              2.6805e-06          12.245            0.00018307               297.35             1
+ss_cold_1v62_rclow   1.1729e-05          7.2062            4.8557e-06               369.03             1
+ss_hot_1v62_rclow    1.8121e-05          9.8514            0.0037701                446.38             1
+ff_hot_1v62_rchigh   0.0073427           9.0312            0.076882                 534.38             1
+ff_hot_1v62_rclow    7.4947e-06          12.362            0.073838                 348.87             1
+ff_cold_1v98_rchigh  0.0028405           8.9856            0.00022395               487.76             1
+tt_1v62              0.00031458          7.7368            0.00072292               454.16             1
+tt_1v98              0.00013008          10.53             0.0015503                404.13             1
+sf_cold_1v62_rchigh  0.0047207           5.425             3.6971e-06               533.12             1
+fs_hot_1v62_rclow    1.0538e-05          10.76             0.066985                 382.36             1
+===================  ==================  ================  =======================  =================  ==================
+
+Low gain at every corner (step and S11 from sp_lowgain; switching time,
+step of the tone's gain and VCAS movement from func):
+
+===================  =============================  ======================  ======================  ================  ====================  ===================  =======================  =================
+Corner               sp_lowgain.gain_step_db        sp_lowgain.s11_2400_db  sp_lowgain.s11_2480_db  sp_lowgain.k_min  sp_lowgain.delta_max  func.gain_switch_ns  func.tone_step_db        func.vcas_step_mv
+===================  =============================  ======================  ======================  ================  ====================  ===================  =======================  =================
+tt                   11.746                         -27.704                 -27.946                 16.112            0.99134               54.81                11.746                   2.0783
+ss_cold              11.619                         -34.774                 -21.781                 12.623            0.99156               88.828               11.625                   1.6752
+ss_hot               11.635                         -38.766                 -24.643                 12.772            0.99187               72.019               11.636                   1.6125
+ff_cold              12.109                         -17.9                   -23.464                 22.979            0.99059               40.466               12.105                   2.1799
+ss_cold_1v62_rclow   11.969                         -23.386                 -27.311                 16.018            0.99017               55.631               11.967                   2.1893
+ss_hot_1v62_rclow    11.988                         -20.972                 -25.174                 15.947            0.99053               46.601               11.984                   2.1415
+ff_hot_1v62_rchigh   11.394                         -33.718                 -24.331                 18.083            0.99232               56.433               11.404                   1.4212
+ff_hot_1v62_rclow    12.029                         -22.436                 -32.92                  23.135            0.99108               35.936               12.019                   1.9684
+ff_cold_1v98_rchigh  11.737                         -26.213                 -34.745                 16.841            0.99193               61.367               11.737                   1.6606
+tt_1v62              11.716                         -30.599                 -27.158                 16.14             0.99137               55.628               11.715                   1.8809
+tt_1v98              11.77                          -25.658                 -28.125                 16.132            0.99132               53.99                11.769                   2.2537
+sf_cold_1v62_rchigh  11.612                         -30.723                 -21.075                 11.894            0.99179               113.83*              11.617                   1.9523
+fs_hot_1v62_rclow    12.004                         -21.276                 -25.645                 21.552            0.99076               38.803               11.999                   1.925
+===================  =============================  ======================  ======================  ================  ====================  ===================  =======================  =================
+
+Start-up and enable in low gain:
+
+===================  ==========================  ==========================  =========================
+Corner               startup_lowgain.settle_pct  startup_lowgain.peak_ratio  startup_lowgain.settle_ns
+===================  ==========================  ==========================  =========================
+tt                   0.00017797                  1                           420.9
+ss_cold              0.0061097                   1                           565.05
+ss_hot               0.012895                    1                           604.16
+ff_cold              6.9948e-06                  1                           296.9
+ss_cold_1v62_rclow   1.4829e-06                  1                           368.48
+ss_hot_1v62_rclow    1.5067e-05                  1                           446.38
+ff_hot_1v62_rchigh   0.0072768                   1                           533.87
+ff_hot_1v62_rclow    3.8066e-06                  1                           348.38
+ff_cold_1v98_rchigh  0.0028265                   1                           487.72
+tt_1v62              0.00032671                  1                           454.16
+tt_1v98              0.00013029                  1                           404.38
+sf_cold_1v62_rchigh  0.0047174                   1                           533.12
+fs_hot_1v62_rclow    6.6515e-06                  1                           382.16
+===================  ==========================  ==========================  =========================
 
 Worst over the nine crossings:
 
-=======================  =====================  =========  ===================  ========  ============
-Figure                   Limit                  Worst      Corner               Margin    Verdict
-=======================  =====================  =========  ===================  ========  ============
-sp.s11_db                at most -10            -19.702    ss_hot_1v62_rclow    9.7023    met
-sp.s21_db                at least 11            14.008     ff_hot_1v62_rclow    3.0084    met
-sp.s12_db                at most -25            -34.497    ff_hot_1v62_rclow    9.4973    met
-sp.k_min                 at least 1             1.2846     ff_cold_1v98_rchigh  0.28464   met
-sp.delta_max             at most 1              0.99242    ff_hot_1v62_rchigh   0.007584  met
-noise.nf_db              at most 4.0            2.6534     ff_hot_1v62_rchigh   1.3466    met
-startup.settle_pct       at most 2              0.0069366  ff_hot_1v62_rchigh   1.9931    met
-startup.power_mw         at most 12 (tt only)   11.947     ff_hot_1v62_rclow    0.0535    printed only
-func.gain_db             at least 11            13.627     ff_hot_1v62_rchigh   2.6267    met
-fixed.s11_db             at most -10 (printed)  -18.849    ff_hot_1v62_rclow    8.8494    printed only
-startup.startup_gate_mv  at most 100            0.076882   ff_hot_1v62_rchigh   99.923    met
-startup.settle_ns        at most 1000           536.13     sf_cold_1v62_rchigh  463.87    met
-startup.peak_ratio       at most 1.5            1.0025     ss_cold_1v62_rclow   0.49754   met
-=======================  =====================  =========  ===================  ========  ============
+=============================  =====================  =========  ===================  =========  ================
+Figure                         Limit                  Worst      Corner               Margin     Verdict
+=============================  =====================  =========  ===================  =========  ================
+sp.s11_db                      at most -10            -21.636    ff_hot_1v62_rchigh   11.636     met
+sp.s21_db                      at least 11            13.927     ff_hot_1v62_rchigh   2.9271     met
+sp.s12_db                      at most -25            -35.225    ff_hot_1v62_rclow    10.225     met
+sp.k_min                       at least 1             1.4235     ff_cold_1v98_rchigh  0.42349    met
+sp.delta_max                   at most 1              0.99235    ff_hot_1v62_rchigh   0.0076479  met
+noise.nf_db                    at most 4.0            2.7563     ff_hot_1v62_rchigh   1.2437     met
+startup.settle_pct             at most 2              0.0073427  ff_hot_1v62_rchigh   1.9927     met
+startup.power_mw               at most 12 (tt only)   12.362     ff_hot_1v62_rclow    -0.3623    printed only
+func.gain_db                   at least 11            13.45      ff_hot_1v62_rchigh   2.45       met
+fixed.s11_db                   at most -10 (printed)  -20.071    ff_hot_1v62_rchigh   10.071     printed only
+startup.startup_gate_mv        at most 100            0.076882   ff_hot_1v62_rchigh   99.923     met
+startup.settle_ns              at most 1000           534.38     ff_hot_1v62_rchigh   465.62     met
+startup.peak_ratio             at most 1.5            1          ss_cold_1v62_rclow   0.5        met
+sp_lowgain.gain_step_db (max)  at most 14             12.029     ff_hot_1v62_rclow    1.971      met
+sp_lowgain.gain_step_db (min)  at least 10            11.394     ff_hot_1v62_rchigh   1.394      met
+sp_lowgain.s11_2400_db         at most -10            -20.972    ss_hot_1v62_rclow    10.972     met
+sp_lowgain.s11_2480_db         at most -10            -21.075    sf_cold_1v62_rchigh  11.075     met
+sp_lowgain.k_min               at least 1             11.894     sf_cold_1v62_rchigh  10.894     met
+sp_lowgain.delta_max           at most 1              0.99232    ff_hot_1v62_rchigh   0.0076781  met
+func.gain_switch_ns            at most 100            113.83     sf_cold_1v62_rchigh  -13.827    missed at 1 of 9
+func.tone_step_db (max)        at most 14             12.019     ff_hot_1v62_rclow    1.9809     met
+func.tone_step_db (min)        at least 10            11.404     ff_hot_1v62_rchigh   1.404      met
+func.vcas_step_mv              at most 10             2.2537     tt_1v98              7.7463     met
+startup_lowgain.settle_pct     at most 2              0.0072768  ff_hot_1v62_rchigh   1.9927     met
+startup_lowgain.peak_ratio     at most 1.5            1          ss_cold_1v62_rclow   0.5        met
+startup_lowgain.settle_ns      at most 1000           533.87     ff_hot_1v62_rchigh   466.13     met
+=============================  =====================  =========  ===================  =========  ================
 
 Worst over all thirteen corners:
 
-=======================  =====================  ========  ===================  ========  ============
-Figure                   Limit                  Worst     Corner               Margin    Verdict
-=======================  =====================  ========  ===================  ========  ============
-sp.s11_db                at most -10            -16.685   ff_cold              6.685     met
-sp.s21_db                at least 11            14.008    ff_hot_1v62_rclow    3.0084    met
-sp.s12_db                at most -25            -34.497   ff_hot_1v62_rclow    9.4973    met
-sp.k_min                 at least 1             1.2846    ff_cold_1v98_rchigh  0.28464   met
-sp.delta_max             at most 1              0.99242   ff_hot_1v62_rchigh   0.007584  met
-noise.nf_db              at most 4.0            2.8252    ss_hot               1.1748    met
-startup.settle_pct       at most 2              0.011359  ss_hot               1.9886    met
-startup.power_mw         at most 12 (tt only)   8.7627    tt                   3.2373    met
-func.gain_db             at least 11            13.627    ff_hot_1v62_rchigh   2.6267    met
-fixed.s11_db             at most -10 (printed)  -17.29    ff_cold              7.2904    printed only
-startup.startup_gate_mv  at most 100            0.076882  ff_hot_1v62_rchigh   99.923    met
-startup.settle_ns        at most 1000           594.38    ss_hot               405.62    met
-startup.peak_ratio       at most 1.5            1.0508    ss_cold              0.44923   met
-=======================  =====================  ========  ===================  ========  ============
-
+=============================  =====================  ========  ===================  =========  =================
+Figure                         Limit                  Worst     Corner               Margin     Verdict
+=============================  =====================  ========  ===================  =========  =================
+sp.s11_db                      at most -10            -21.636   ff_hot_1v62_rchigh   11.636     met
+sp.s21_db                      at least 11            13.927    ff_hot_1v62_rchigh   2.9271     met
+sp.s12_db                      at most -25            -35.225   ff_hot_1v62_rclow    10.225     met
+sp.k_min                       at least 1             1.4235    ff_cold_1v98_rchigh  0.42349    met
+sp.delta_max                   at most 1              0.99235   ff_hot_1v62_rchigh   0.0076479  met
+noise.nf_db                    at most 4.0            2.9447    ss_hot               1.0553     met
+startup.settle_pct             at most 2              0.012863  ss_hot               1.9871     met
+startup.power_mw               at most 12 (tt only)   9.0929    tt                   2.9071     met
+func.gain_db                   at least 11            13.425    ss_cold              2.425      met
+fixed.s11_db                   at most -10 (printed)  -20.071   ff_hot_1v62_rchigh   10.071     printed only
+startup.startup_gate_mv        at most 100            0.076882  ff_hot_1v62_rchigh   99.923     met
+startup.settle_ns              at most 1000           603.92    ss_hot               396.08     met
+startup.peak_ratio             at most 1.5            1         tt                   0.5        met
+sp_lowgain.gain_step_db (max)  at most 14             12.109    ff_cold              1.891      met
+sp_lowgain.gain_step_db (min)  at least 10            11.394    ff_hot_1v62_rchigh   1.394      met
+sp_lowgain.s11_2400_db         at most -10            -17.9     ff_cold              7.8996     met
+sp_lowgain.s11_2480_db         at most -10            -21.075   sf_cold_1v62_rchigh  11.075     met
+sp_lowgain.k_min               at least 1             11.894    sf_cold_1v62_rchigh  10.894     met
+sp_lowgain.delta_max           at most 1              0.99232   ff_hot_1v62_rchigh   0.0076781  met
+func.gain_switch_ns            at most 100            113.83    sf_cold_1v62_rchigh  -13.827    missed at 1 of 13
+func.tone_step_db (max)        at most 14             12.105    ff_cold              1.895      met
+func.tone_step_db (min)        at least 10            11.404    ff_hot_1v62_rchigh   1.404      met
+func.vcas_step_mv              at most 10             2.2537    tt_1v98              7.7463     met
+startup_lowgain.settle_pct     at most 2              0.012895  ss_hot               1.9871     met
+startup_lowgain.peak_ratio     at most 1.5            1         tt                   0.5        met
+startup_lowgain.settle_ns      at most 1000           604.16    ss_hot               395.84     met
+=============================  =====================  ========  ===================  =========  =================
 
 Notes on the results
 --------------------
 
-**Match.** Lg and Ld were retuned on the extracted core so that the band
-is centred at tt (doc/failures.rst), and that moves the fast corners'
-resonance above the band. The worst S11 over all thirteen corners is
-therefore -16.7 dB at ff_cold, where Im(Zin) is -13.6 ohm, and the worst
-crossing is -19.7 dB at ss_hot_1v62_rclow. The sp bench prints Re(Zin)
-between 44.1 and 51.4 ohm over the thirteen corners and Im(Zin) between
--13.6 and -0.2 ohm.
+**Match.** Lg is set for the best worst S11 over both gain modes
+(doc/failures.rst). The worst S11 in high gain over all thirteen corners is
+-21.6 dB at ff_hot_1v62_rchigh, and in low gain -17.9 dB at 2.40 GHz at
+ff_cold. The sp bench prints Re(Zin) between 46.9 and 53.5 ohm over the
+thirteen corners and Im(Zin) between -5.0 and +8.3 ohm.
 
-**Gain.** The least S21 over the crossings is 14.01 dB at
-ff_hot_1v62_rclow and the least transient gain 13.63 dB at
-ff_hot_1v62_rchigh. Over all thirteen corners S21 at 2.4 GHz stays
-between 14.01 and 15.52 dB, narrower than before the retune (13.28 to
-16.28 dB), because the slow corners' tank now sits nearer 2.4 GHz.
+**Gain and step.** The least S21 over all thirteen corners is 13.93 dB at
+ff_hot_1v62_rchigh and the least transient gain 13.43 dB at ss_cold. The
+step lies between 11.39 and 12.11 dB at every corner, in the sp bench and
+in the tone's gain at the end of each hold alike.
 
-**Stability.** \|Delta\| has the thinnest margin, 0.99242 against 1 at
-ff_hot_1v62_rchigh. It peaks at 0.1 GHz at every corner, where both ports
-reflect almost fully, and moves by only 0.002 over all thirteen corners.
-The least K, 1.28 at ff_cold_1v98_rchigh, is near 10 GHz, the top of the
-range. The fall of K from the schematic comes from the kit's body network
-per device, which extraction places once per finger (doc/failures.rst).
+**Switching time.** The output settles within 0.5 dB of its final value in
+at most 88.8 ns at the sign-off corners (ss_cold), but in 113.8 ns at
+sf_cold_1v62_rchigh, both after LOWGAIN rises. A func run at ss_cold on the
+schematic, with GB, GC and VCASR written out, shows the slow part: GC
+charges through Mcp, which has about 0.2 V of overdrive there, so GC ramps
+at about 70 uA while VCASR dips by only 0.17 V and the leg is not the limit.
+This crossing was not probed the same way. A func run at this crossing on the schematic gave 106.9 ns with Mbp
+and Mcp at 12 um / 0.35 um and 82.3 ns with 24 um / 0.35 um in four
+fingers. That change needs the switches redrawn, and it is not made yet.
+
+**Stability.** \|Delta\| has the thinnest margin, 0.99235 against 1 at
+ff_hot_1v62_rchigh, in both modes. It peaks at 0.1 GHz at every corner,
+where both ports reflect almost fully. The least K in high gain, 1.42 at
+ff_cold_1v98_rchigh (1.28 before the third cascode and the new Lg), lies
+near 10 GHz, and K in low gain is at least 11.9. The fall of K from the
+schematic comes from the kit's body network per device, which extraction
+places once per finger (doc/failures.rst).
 
 **Supply power.** The power row binds at tt only. Where the resistors are
-low the loop draws more current, and the highest crossing figure is
-11.9 mW (7.37 mA) at ff_hot_1v62_rclow at 1.62 V.
+low the loop draws more current, and the VCASR leg adds about 0.2 mA, so the
+highest crossing figure is 12.36 mW at ff_hot_1v62_rclow at 1.62 V
+(11.95 mW before the gain step). At ff_cold it is 12.25 mW.
 
 **Fixed-current copy.** The copy places the same pair wiring as the drawn
-core (its coupling capacitances, taken from the extraction) and the same
-gate resistance. Over the thirteen corners its Re(Zin) spans 40.7 to
-55.4 ohm against 44.1 to 51.4 ohm for the design, and its Im(Zin) -11.5 to
-+0.4 ohm against -13.6 to -0.2 ohm. Its supply current stays within 4.61
-to 4.99 mA, while the design's spans 3.08 to 7.37 mA, because the loop sets
-gm(M1) from 1/Rset. The loop halves the spread of the real part of the
-match. The worst S11 of both lies at ff_cold and is set by the resonance,
-not by the real part, and there the fixed copy reads -17.3 dB against
--16.7 dB for the design. The figures of Re(Zin), Im(Zin) and the current
-are read from each run's log (``rezin_ohm``, ``imzin_ohm`` and ``idd_ma``
-of the sp and fixed benches), which the table above does not carry.
+core (its coupling capacitances, taken from the extraction with GB on VCAS
+and GC on VSS) and the same gate resistance. Over the thirteen corners its
+Re(Zin) spans 43.1 to 58.3 ohm against 46.9 to 53.5 ohm for the design, and
+its Im(Zin) -1.3 to +10.0 ohm against -5.0 to +8.3 ohm. Its supply current
+stays within 4.61 to 5.00 mA, while the design's spans 3.20 to 7.63 mA,
+because the loop sets gm(M1) from 1/Rset. The worst S11 of both lies at
+ff_hot_1v62_rchigh, -20.1 dB for the copy against -21.6 dB for the design.
+The figures of Re(Zin), Im(Zin) and the current are read from each run's
+log (``rezin_ohm``, ``imzin_ohm`` and ``idd_ma`` of the sp and fixed
+benches), which the table above does not carry.

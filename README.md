@@ -44,24 +44,22 @@ temperature, so gm(M1) and the supply current spread more with the loop
 than with a fixed current. What the loop narrows is the real part of the
 input impedance. The table compares the design with a copy of the same LNA
 biased from a fixed current (sugarmatch_fixed, which places the same pair
-wiring, taken from the extracted core, and the same gate resistance). Both
-come from `make crossings` on commit 091af84 and `make crossings-locked` on
-commit f2562e6 (13 corners, the four sign-off corners and nine crossings,
-the same circuits on both commits), with the core extracted. See
+wiring, taken from the extracted core, and the same gate resistance), in
+high gain. Both come from `make crossings-runs` on commits e747bc8 to
+3667dda, which hold the same circuits and benches (13 corners, the four
+sign-off corners and nine crossings), with the core extracted. See
 doc/crossings.rst.
 
 | Figure over 13 corners | Constant-gm bias | Fixed current |
 |---|---|---|
-| Re(Zin) at 2.4 GHz | 44.1 to 51.4 ohm | 40.7 to 55.4 ohm |
-| Im(Zin) at 2.4 GHz | -13.6 to -0.2 ohm | -11.5 to +0.4 ohm |
-| Worst S11 at 2.4 GHz | -16.7 dB (ff_cold) | -17.3 dB (ff_cold) |
-| Supply current | 3.08 to 7.37 mA | 4.61 to 4.99 mA |
+| Re(Zin) at 2.4 GHz | 46.9 to 53.5 ohm | 43.1 to 58.3 ohm |
+| Im(Zin) at 2.4 GHz | -5.0 to +8.3 ohm | -1.3 to +10.0 ohm |
+| Worst S11 at 2.4 GHz | -21.6 dB (ff_hot_1v62_rchigh) | -20.1 dB (ff_hot_1v62_rchigh) |
+| Supply current | 3.20 to 7.63 mA | 4.61 to 5.00 mA |
 
-The loop halves the spread of Re(Zin). The worst S11 of both copies lies at
-ff_cold, where the input resonance has moved above the band with the MIM
-and gate capacitance, which no bias removes. There the fixed copy reads
-0.6 dB better, so the loop buys no margin on the worst S11 of these
-corners.
+The loop narrows the spread of Re(Zin) from 15.1 ohm to 6.6 ohm. The worst
+S11 of both copies lies at the same crossing, fast transistors at 85 C and
+1.62 V with high passives, where the loop gives 1.5 dB more margin.
 
 ## Gain step
 
