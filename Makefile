@@ -123,11 +123,15 @@ build/touchstone/sugarmatch_%.s2p: netlist layout
 sim-op: netlist
 	signoff sim $(CONFIG) op --corner tt --schematic
 
+# The func bench takes about four minutes on the extracted core, so the
+# table leaves it out; make sim-func runs it.
+TABLE_BENCHES := $(filter-out func,$(BENCHES))
+
 results: netlist layout
-	$(MAKE) -j4 sim-op $(BENCHES:%=sim-%)
+	$(MAKE) -j4 sim-op $(TABLE_BENCHES:%=sim-%)
 	@echo
-	@echo "Results at tt (core extracted, the rest schematic)"
-	@tclsh tcl/results.tcl sugarmatch $(BENCHES)
+	@echo "Results at tt (core extracted, the rest schematic; func left out)"
+	@tclsh tcl/results.tcl sugarmatch $(TABLE_BENCHES)
 
 # tests
 test: test-tcl test-skrf signoff

@@ -255,7 +255,7 @@ no OpenROAD flow and no logic fault.
 ## Commands
 
 ```
-make                 # netlists, the layout, every bench at tt, and the results table
+make                 # netlists, the layout, every bench at tt but func, and the results table (about a minute)
 make test            # Tcl and model tests, Touchstone files and the scikit-rf check, signoff run on both configurations
 make layout          # build/layout/lna_core.gds from layout/lna_core.tcl
 make layout-plot     # doc/plots/lna_core_layout.png from the GDS
