@@ -272,9 +272,11 @@ make plots           # the plots of doc/plots from those runs
 and `make sim-op` prints the loop's operating point (gm(Ma)·Rset, leg
 currents) from the schematic, since it reads devices by name. The CI script
 .ci/run installs what it needs and runs `make test`. Its last full run, on
-a fresh clone of commit e394d8a with ../shared beside it and an empty HOME
-on 8 cores, took 712 s of wall time (11 min 52 s), of which the planted
-faults took 410 s.
+a fresh clone of commit 099aef3 with ../shared beside it and an empty HOME
+on 8 cores, took 1075 s of wall time (17 min 55 s), of which the sign-off
+rows of sugarmatch took 368 s and its planted faults 647 s. The func bench,
+which now holds each gain mode for 300 ns after its high-gain reading, is
+the longest single run.
 
 ## Tools
 
