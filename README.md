@@ -38,7 +38,8 @@ as soon as EN rises again.
 
 ## What the constant-gm bias does
 
-The loop holds gm(Ma)·Rset near 1 (1.06 at tt, op bench, schematic), so
+The loop holds gm(Ma)·Rset near 1 (1.06 at tt, `make sim-op` on commit
+220201c, schematic), so
 gm(M1) follows 1/Rset. Rset itself moves with the resistor corner and
 temperature, so gm(M1) and the supply current spread more with the loop
 than with a fixed current. What the loop narrows is the real part of the
@@ -210,8 +211,9 @@ the tap capacitors stay outside it.
 | cascode switches | above the west end of the mirror row, LOWGAIN on the west edge |
 | start-up, enable | a strip along the south edge, EN there |
 
-The extracted GATE net carries 50.5 fF of wiring. The cascode node MID
-carries 181 fF (157 fF before the third cascode), mostly to M1's source
+In `signoff extract signoff/lna_core.toml` of the core drawn at commit
+3cbe8a9 (extracted), the GATE net carries 50.5 fF of wiring and the
+cascode node MID 181 fF (157 fF before the third cascode), mostly to M1's source
 strap, and M2c's drain columns add 15 fF of it to VDD. M1's poly gate
 resistance (5.6 ohm) is simulated as an estimate in
 spice/pair_estimates.spice, because the kit's model and the
@@ -272,7 +274,7 @@ make plots           # the plots of doc/plots from those runs
 and `make sim-op` prints the loop's operating point (gm(Ma)·Rset, leg
 currents) from the schematic, since it reads devices by name. The CI script
 .ci/run installs what it needs and runs `make test`. Its last full run, on
-a fresh clone of commit 099aef3 with ../shared beside it and an empty HOME
+a fresh clone of commit 099aef3 with ../shared linked beside it and an empty HOME
 on 8 cores, took 1075 s of wall time (17 min 55 s), of which the sign-off
 rows of sugarmatch took 368 s and its planted faults 647 s. The func bench,
 which now holds each gain mode for 300 ns after its high-gain reading, is
