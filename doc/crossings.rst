@@ -36,8 +36,9 @@ fs_hot_1v62_rclow    fs       1.62   85      low
 Running the crossings
 ---------------------
 
-To run the benches sp, noise, startup, func, fixed, sp_lowgain and
-startup_lowgain once at each crossing and print the table, use::
+To run the benches sp, noise, startup, func, fixed, sp_lowgain,
+startup_lowgain and noise_lowgain once at each crossing and print the
+table, use::
 
     make crossings
 
@@ -57,19 +58,41 @@ the table can report the miss.
 Reading the table
 -----------------
 
-``tcl/crossings.tcl`` reads the limits from the configuration and the files
-that it includes, so each limit is the specification's as locked, plus the
-project's own rows (the start-up gate). A row bound to named corners binds
-only there, so supply power is judged at tt alone and is printed at every
-other corner. Stretch rows are printed and judged nowhere, which covers the
-S11 of the fixed-current copy. The worst value is the greatest for a row
-with a maximum and the least for a row with a minimum. The margin is the
-distance to the limit, positive where the row is met.
+``tcl/crossings.tcl`` reads no configuration. It takes the limit and the
+verdict of every row from the ``table.md`` that signoff wrote for each run,
+and the values behind them from the run's ``values.csv``. Both files list
+the rows in the same order, so each line of the table is paired with the
+row of the same place and checked against it: unit, corner, worst, least,
+greatest and the verdict must all agree with the values. The crossing names
+and the sign-off corners come from the Makefile, which reads them from
+``crossings/crossings.toml`` and ``CORNERS``.
 
-A missing run, a missing figure, or a value that is not a finite number
-stops the table with a message that names the file and line. It is never
-read as a pass or as zero. The tests in ``tests/crossings.test`` run under
-``make test-tcl``.
+Each figure is named after its bench and row, for example ``sp.s11``. A row
+with both a least and a greatest value, such as the gain step, is judged as
+two figures, one for each bound. Stretch rows are printed and judged
+nowhere, which covers the S11 of the fixed-current copy and the typical
+noise figure. The worst value is the greatest for a bound from above and the
+least for a bound from below, and the margin is the distance to the limit,
+positive where the row is met.
+
+Note that ``signoff sim --corner`` holds every row at the corner that it is
+given, so a row that the specification binds at tt alone (supply power and
+the typical function row) is judged at every crossing as well. The power
+row can therefore miss at a fast, hot crossing without a sign-off failure
+behind it.
+
+noise_lowgain has no row, so its ``table.md`` and ``values.csv`` are empty.
+Its figures are read from the summary line that signoff prints for the run
+(``sim.log``), and the table gives the least and greatest of each without a
+verdict.
+
+A missing run, a missing or empty file, a garbled line, a row that is
+missing or not measured, a value that is not a finite number, or a table
+that disagrees with its values stops the table with a message that names
+the file. So does a run whose exit status does not match its rows, or a
+bench whose rows or limits differ between corners. It is never read as a
+pass or as zero. The tests in ``tests/crossings.test`` run under ``make
+test-tcl``, and they need tcllib for its CSV reader.
 
 Results
 -------
