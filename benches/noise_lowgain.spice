@@ -37,5 +37,12 @@ echo "nf_freq_ghz = $&f_2400"
 echo "nf_db = $&nf_2400"
 echo "nf_2440_freq_ghz = $&f_2440"
 echo "nf_2440_db = $&nf_2440"
+
+* Split the added noise at 2.4 GHz by device and source, for the share of
+* the kit's 1/f noise (tcl/noise_share.tcl). The per-device vectors land in
+* the third plot, the spectral one of this second run.
+noise v(rfout) Vs lin 1 2.4e9 2.4e9 1
+setplot noise3
+print all > summary.txt
 .endc
 .end
