@@ -1,30 +1,54 @@
-# sugarmatch model bench
+# sugarmatch model benches
 
 package require Tcl 8.6
 source [file join [file dirname [file normalize [info script]]] fit.tcl]
+source [file join [file dirname [file dirname [file normalize [info script]]]] tcl gain_switch.tcl]
 
 namespace eval extract {
     variable root [pwd]
     variable top [file join $root spice sugarmatch_top.spice]
-    variable model_sources [list model/sugarmatch_rnm.sv model/sugarmatch_tb.sv]
+    variable model_source model/sugarmatch_rnm.sv
+    variable testbench model/sugarmatch_tb.sv
+    variable startup_deck benches/startup.spice
+    variable func_deck benches/func.spice
     variable centre 2.44e9
     variable edges {2.40e9 2.44e9 2.48e9}
+    variable sample_period 2.5e-10
+    variable seed 1
 
-    # power-up as in the startup bench, the tone 1.5 us after EN
+    # at most this many ngspice runs at once, each on one thread
+    variable parallel 2
+
+    # power-up of the staircase as in the startup bench, the tone 1.5 us
+    # after EN
     variable t_ramp 10e-6
     variable t_en 10.5e-6
     variable t_edge 1e-9
     variable t_tone 12e-6
 
-    # Staircase of available input power. Each level is held for a whole
-    # number of cycles, so that every level's sine starts in phase with the
-    # first, and is read over its last half. At tt and ss_cold that reading
-    # is within 0.006 dB of one over the last four cycles alone.
-    variable levels_dbm {-35 -25 -19 -15 -13 -12 -11 -10 -9 -7 -5 -3 -1}
-    variable hold_cycles 24
-    variable read_cycles 12
+    # Staircase of available input power, {dBm cycles settle}. The levels
+    # about each mode's 1 dB point are held 61 cycles and read twice, 20 ns
+    # apart, to show that the gain has settled; the others are held for a
+    # few nanoseconds only. Every level is read over its last six cycles.
+    variable read_cycles 6
+    variable levels_high {
+        {-35 16 0} {-19 10 0} {-15 10 0} {-13 10 0}
+        {-12 61 1} {-11 61 1} {-10 61 1} {-9 61 1}
+        {-8 10 0} {-6 10 0} {-4 10 0}
+    }
+    variable levels_low {
+        {-35 16 0} {-19 10 0} {-15 10 0} {-13 10 0} {-11 10 0}
+        {-10 61 1} {-9 61 1} {-8 61 1} {-7 61 1}
+        {-6 10 0} {-4 10 0}
+    }
+
+    # terms that only the low-gain and the switching bench fit
+    variable lowgain_terms {LOW_C3}
+    variable switch_terms {TO_LOW_S TO_HIGH_S}
 
     variable figures {}
+    variable running {}
+    variable finished {}
 }
 
 proc extract::say {text} {
@@ -91,8 +115,26 @@ proc extract::log_problems {text} {
     return $problems
 }
 
-# Write a deck around the corner's header and cells, run it, check its log
-proc extract::simulate {name body output} {
+# A bench deck without its title, its include of the cells and its .end.
+# The include must go, since ngspice keeps the first definition of a cell
+# and the deck's own would then hide the corner's.
+proc extract::bench_body {path} {
+    variable root
+
+    set lines [split [string trimright [read_file [file join $root $path]]] \n]
+    set includes [lsearch -all -regexp $lines {^\s*\.include\s+\S*sugarmatch\.spice\s*$}]
+    if {[llength $includes] != 1} {
+        error "$path holds [llength $includes] includes of sugarmatch.spice, expected one"
+    }
+    if {![regexp -nocase {^\s*\.end\s*$} [lindex $lines end]]} {
+        error "$path does not end in .end"
+    }
+    set lines [lreplace $lines [lindex $includes 0] [lindex $includes 0]]
+    join [lrange $lines 1 end-1] \n
+}
+
+# Write a deck around the corner's header and cells
+proc extract::write_deck {name body} {
     variable directory
     variable header
     variable netlist
@@ -100,9 +142,6 @@ proc extract::simulate {name body output} {
     variable corner
 
     set deck [file join $directory $name.spice]
-    set log [file join $directory $name.log]
-    set output [file join $directory $output]
-    file delete -force $log $output
     write_file $deck [join [list \
         "* model $name at $corner" \
         ".include \"$header\"" \
@@ -111,21 +150,14 @@ proc extract::simulate {name body output} {
         "" \
         [string trim $body] \
         ".end" ""] \n]
+    return $deck
+}
 
-    set started [clock milliseconds]
-    set here [pwd]
-    cd $directory
-    set status [catch {exec ngspice -b $deck >& $log} message options]
-    cd $here
-    set seconds [expr {([clock milliseconds] - $started) / 1000.0}]
-    if {$status} {
-        set code [dict get $options -errorcode]
-        if {[lindex $code 0] ne "CHILDSTATUS"} {
-            error "ngspice did not run for $name: $message"
-        }
-        error "ngspice exited [lindex $code 2] on $name; see $log"
-    }
-    set text [read_file $log]
+# Check a finished run's log and output
+proc extract::check_run {name text output} {
+    variable directory
+
+    set log [file join $directory $name.log]
     set problems [log_problems $text]
     if {[llength $problems]} {
         error "ngspice log of $name: [lindex $problems 0]; see $log"
@@ -141,23 +173,121 @@ proc extract::simulate {name body output} {
             }
         }
     }
-    if {![file isfile $output]} {
-        error "$name wrote no [file tail $output]; see $log"
+    if {[regexp {^noise} $name] && [regexp {Using KLU} $text]} {
+        error "$name used KLU, which breaks .noise"
+    }
+    if {![file isfile [file join $directory $output]]} {
+        error "$name wrote no $output; see $log"
     }
     if {[regexp {Transient op finished} $text]} {
         say "note: the operating point of $name converged only by the transient fallback"
     }
-    say [format "%s ran in %.0f s" $name $seconds]
-    return $text
 }
 
-# Supply, enable and the device between two 50 ohm ports
-proc extract::sp_body {enable file} {
-    string map [list @EN@ $enable @FILE@ $file] {
+proc extract::collect {chan} {
+    variable running
+    variable finished
+
+    set entry [dict get $running $chan]
+    puts -nonewline [dict get $entry log] [read $chan]
+    if {![eof $chan]} {
+        return
+    }
+    fconfigure $chan -blocking 1
+    set status [catch {close $chan} message options]
+    close [dict get $entry log]
+    dict unset running $chan
+    dict set entry status $status
+    dict set entry message $message
+    dict set entry code [expr {$status ? [dict get $options -errorcode] : {}}]
+    lappend finished $entry
+}
+
+# Run decks {name body output}, at most $parallel at once, the first
+# listed first, and return the text of each log by name
+proc extract::run_decks {decks} {
+    variable directory
+    variable parallel
+    variable running
+    variable finished
+
+    set queue {}
+    foreach deck $decks {
+        lassign $deck name body output
+        file delete -force [file join $directory $name.log] [file join $directory $output]
+        lappend queue [list $name [write_deck $name $body] $output]
+    }
+
+    set here [pwd]
+    cd $directory
+    set running [dict create]
+    set finished {}
+    set logs [dict create]
+    set failure ""
+    while {[llength $queue] || [dict size $running]} {
+        while {$failure eq "" && [llength $queue] && [dict size $running] < $parallel} {
+            set queue [lassign $queue next]
+            lassign $next name deck output
+            set chan [open |[list ngspice -b $deck 2>@1] r]
+            fconfigure $chan -blocking 0
+            set log [open [file join $directory $name.log] w]
+            dict set running $chan [dict create name $name output $output log $log \
+                started [clock milliseconds] pid [pid $chan]]
+            fileevent $chan readable [list [namespace current]::collect $chan]
+            say "$name started"
+        }
+        if {[llength $finished] == 0} {
+            vwait [namespace current]::finished
+        }
+        set done $finished
+        set finished {}
+        foreach entry $done {
+            set name [dict get $entry name]
+            set seconds [expr {([clock milliseconds] - [dict get $entry started]) / 1000.0}]
+            set log [file join $directory $name.log]
+            set text [read_file $log]
+            if {[dict get $entry status]} {
+                set code [dict get $entry code]
+                if {[lindex $code 0] eq "CHILDSTATUS"} {
+                    set problem "ngspice exited [lindex $code 2] on $name; see $log"
+                } else {
+                    set problem "ngspice did not run for $name: [dict get $entry message]"
+                }
+            } else {
+                set problem ""
+                if {[catch {check_run $name $text [dict get $entry output]} message]} {
+                    set problem $message
+                }
+            }
+            if {$problem ne ""} {
+                if {$failure eq ""} {
+                    set failure $problem
+                }
+
+                # stop the others, which this bench started
+                dict for {chan other} $running {
+                    catch {exec kill [dict get $other pid]}
+                }
+                continue
+            }
+            dict set logs $name $text
+            say [format "%s ran in %.0f s" $name $seconds]
+        }
+    }
+    cd $here
+    if {$failure ne ""} {
+        error $failure
+    }
+    return $logs
+}
+
+# Supply, enable, mode and the device between two 50 ohm ports
+proc extract::sp_body {enable lowgain file} {
+    string map [list @EN@ $enable @LG@ $lowgain @FILE@ $file] {
 Vdd vdd 0 {vdd}
 Ven en_source 0 @EN@
 Ren en_source en 1k
-Vlg lowgain_source 0 0
+Vlg lowgain_source 0 @LG@
 Rlg lowgain_source lowgain 1k
 
 Xdut rfin rfout en lowgain vdd 0 sugarmatch
@@ -174,12 +304,12 @@ wrdata @FILE@ S_1_1 S_2_1
 }
 
 # Noiseless 50 ohm ports, so that inoise holds the added noise alone
-proc extract::noise_body {} {
-    return {
+proc extract::noise_body {lowgain file} {
+    string map [list @LG@ $lowgain @FILE@ $file] {
 Vdd vdd 0 {vdd}
 Ven en_source 0 {vdd}
 Ren en_source en 1k
-Vlg lowgain_source 0 0
+Vlg lowgain_source 0 @LG@
 Rlg lowgain_source lowgain 1k
 
 Vs source 0 dc 0 ac 1
@@ -191,45 +321,39 @@ Rl rfout 0 50 noisy=0
 set num_threads=1
 noise v(rfout) Vs lin 1 2.44e9 2.44e9
 setplot noise1
-wrdata noise.txt inoise_spectrum onoise_spectrum
+wrdata @FILE@ inoise_spectrum onoise_spectrum
 .endc
 }
 }
 
-# Start, stop and reading window of each level
-proc extract::level_times {} {
+proc extract::staircase_plan {mode} {
     variable t_tone
     variable centre
-    variable levels_dbm
-    variable hold_cycles
     variable read_cycles
+    variable levels_high
+    variable levels_low
 
-    set times {}
-    set index 0
-    foreach pin $levels_dbm {
-        set start [expr {$t_tone + $index*$hold_cycles/$centre}]
-        set stop [expr {$t_tone + ($index + 1)*$hold_cycles/$centre}]
-        set read [expr {$stop - $read_cycles/$centre}]
-        lappend times [list $pin $start $read $stop]
-        incr index
-    }
-    return $times
+    fit::staircase_plan [expr {$mode eq "low" ? $levels_low : $levels_high}] \
+        $t_tone $centre $read_cycles
 }
 
 # Power-up, enable and the staircase in one transient
-proc extract::tran_body {} {
+proc extract::staircase_body {mode file} {
     variable t_ramp
     variable t_en
     variable t_edge
     variable t_tone
     variable centre
 
-    set levels [level_times]
+    set plan [staircase_plan $mode]
     set lines {}
+    lappend lines "* tight tolerances, without which a strong tone pumps M1's gate off VG"
+    lappend lines ".options reltol=1e-4 vntol=10n"
+    lappend lines ""
     lappend lines "Vdd vdd 0 pwl(0 0 [format %.15g $t_ramp] {vdd})"
     lappend lines "Ven en_source 0 pwl(0 0 [format %.15g $t_en] 0 [format %.15g [expr {$t_en + $t_edge}]] {vdd})"
     lappend lines "Ren en_source en 1k"
-    lappend lines "Vlg lowgain_source 0 0"
+    lappend lines "Vlg lowgain_source 0 [expr {$mode eq "low" ? "{vdd}" : 0}]"
     lappend lines "Rlg lowgain_source lowgain 1k"
     lappend lines ""
 
@@ -237,15 +361,16 @@ proc extract::tran_body {} {
     lappend lines "* staircase of the EMF, 50 ohm source and load"
     set node 0
     set previous 0.0
-    set last [expr {[llength $levels] - 1}]
-    foreach level $levels index [lsearch -all $levels *] {
-        lassign $level pin start
-        set emf [expr {20.0 * sqrt(1e-3 * 10.0**($pin / 10.0))}]
+    set last [expr {[llength $plan] - 1}]
+    set index 0
+    foreach level $plan {
+        set emf [expr {20.0 * sqrt(1e-3 * 10.0**([dict get $level pin] / 10.0))}]
         set next [expr {$index == $last ? "source" : "step$index"}]
         lappend lines [format "Vstep%d %s %s dc 0 sin(0 %.15g %.15g %.15g)" \
-            $index $next $node [expr {$emf - $previous}] $centre $start]
+            $index $next $node [expr {$emf - $previous}] $centre [dict get $level start]]
         set node $next
         set previous $emf
+        incr index
     }
     lappend lines "Rs source rfin 50"
     lappend lines "Xdut rfin rfout en lowgain vdd 0 sugarmatch"
@@ -255,7 +380,7 @@ proc extract::tran_body {} {
     # The edges of this unloaded pulse train cap the time step at 1/64 of the
     # tone period from the first level on, and leave the ramp coarse.
     set edge [expr {0.25 / (16.0*$centre)}]
-    set t_stop [lindex $levels end 3]
+    set t_stop [dict get [lindex $plan end] stop]
     lappend lines "* step guide"
     lappend lines [format "Vguide guide 0 pulse(0 1 %.15g %.15g %.15g %.15g %.15g)" \
         $t_tone $edge $edge $edge [expr {1.0 / (16.0*$centre)}]]
@@ -263,26 +388,51 @@ proc extract::tran_body {} {
     lappend lines ""
     lappend lines ".control"
     lappend lines "set num_threads=1"
-    lappend lines "save vdd#branch rfout source"
-    lappend lines [format "tran 5p %.15g 0 5n" $t_stop]
-    lappend lines "let idd = -i(vdd)"
-    lappend lines "wrdata tran.txt idd v(rfout) v(source)"
+    lappend lines "save rfout source xdut.gate xdut.xcore.vg"
+    lappend lines [format "tran 5p %.15g %.15g 5n" $t_stop [expr {$t_tone - 10e-9}]]
+    lappend lines "let offset = v(xdut.gate) - v(xdut.xcore.vg)"
+    lappend lines "wrdata $file v(rfout) v(source) offset"
     lappend lines ".endc"
     return [join $lines \n]
 }
 
+# The startup bench's own deck, which also prints its EN edge times
+proc extract::startup_body {} {
+    variable startup_deck
+
+    set body [bench_body $startup_deck]
+    set close [string last "\n.endc" $body]
+    if {$close < 0} {
+        error "$startup_deck has no .endc"
+    }
+    set echoes [list "" "* EN edges for the model's enable pattern"]
+    foreach {name parameter} {
+        en1 t_en1 off1 t_off1 en2 t_en2 off3 t_off3 en3 t_en3 off4 t_off4 en4 t_en4
+        off5 t_off5 en5 t_en5 off6 t_off6 en6 t_en6 train t_train en7 t_en7
+        pulse edge_pulse period edge_period pulses edge_pulses
+    } {
+        lappend echoes "echo \"edge_$name = \$&$parameter\""
+    }
+    set body [string cat [string range $body 0 $close-1] [join $echoes \n] [string range $body $close end]]
+    string cat $body "\n.csparam edge_pulse={t_pulse} edge_period={t_period} edge_pulses={pulses}\n"
+}
+
 # Compile and run the model on its testbench
-proc extract::run_model {} {
+proc extract::run_model {measure} {
     variable directory
     variable root
-    variable model_sources
+    variable model_source
+    variable testbench
 
     set sources {}
-    foreach source $model_sources {
+    foreach source [list $model_source $testbench] {
         if {![file isfile [file join $root $source]]} {
             error "$source is missing"
         }
         lappend sources [file join $root $source]
+    }
+    if {[string first +measure [read_file [file join $root $testbench]]] < 0} {
+        error "$testbench takes no +measure, so it cannot measure the $measure set"
     }
     set compile_log [file join $directory iverilog.log]
     set status [catch {
@@ -297,11 +447,10 @@ proc extract::run_model {} {
         error "iverilog warned: [lindex [split $text \n] 0]; see $compile_log"
     }
 
-    set run_log [file join $directory model_tb.log]
+    set run_log [file join $directory model_tb_$measure.log]
     set here [pwd]
     cd $directory
-    file delete -force model_compression.txt
-    set status [catch {exec vvp -n model_tb.vvp >& $run_log} message options]
+    set status [catch {exec vvp -n model_tb.vvp +measure=$measure >& $run_log} message options]
     cd $here
     set text [read_file $run_log]
     if {$status} {
@@ -326,7 +475,7 @@ proc extract::run_model {} {
     return $results
 }
 
-# Read the two-column compression curve that the testbench wrote
+# Check the two-column compression curve that the testbench wrote
 proc extract::check_curve {path} {
     set rows [fit::read_columns $path 2 "model compression"]
     if {[llength $rows] < 3} {
@@ -334,16 +483,194 @@ proc extract::check_curve {path} {
     }
 }
 
-proc extract::main {} {
+# Switching times of the transistors from the func bench's envelope
+proc extract::switching {path} {
+    set result [gain_switch::analyse $path]
+    foreach name {switch_to_low_ns switch_to_high_ns} {
+        set value [dict get $result $name]
+        if {![fit::finite $value] || $value < 0} {
+            error "$path: $name = $value is not a time"
+        }
+    }
+    return $result
+}
+
+# S21 points, the pole and the added noise of one mode
+proc extract::small_signal {sp_file noise_file} {
+    variable directory
+    variable centre
+
+    set points [fit::read_sp [file join $directory $sp_file]]
+    if {[llength $points] != 9} {
+        error "$sp_file holds [llength $points] points, expected 9"
+    }
+    set s21 [lmap point $points {list [lindex $point 0] [lindex $point 2]}]
+    set inoise [lindex [fit::at_frequency [fit::read_noise [file join $directory $noise_file]] $centre] 1]
+    dict create points $points pole [fit::pole $s21] sv [expr {$inoise * $inoise}]
+}
+
+# Read the staircase, write its curve and fit the cubic
+proc extract::compression {mode file} {
+    variable directory
+    variable centre
+    variable t_tone
+
+    set data [fit::read_staircase [file join $directory $file]]
+    set levels [fit::staircase_levels $data [staircase_plan $mode] $centre $t_tone]
+    set curve [lmap level $levels {list [dict get $level pin] [dict get $level gain]}]
+
+    set chan [open [file join $directory compression.txt] w]
+    puts $chan "# input_dbm gain_db"
+    foreach level $curve {
+        puts $chan [format "%.6f %.6f" {*}$level]
+    }
+    close $chan
+
+    set compression [fit::compression $curve]
+    set cubic [fit::cubic [dict get $compression below]]
+    if {[dict get $cubic c3] >= 0} {
+        error "the fitted c3 is [dict get $cubic c3], so the staircase shows no compression below its 1 dB point"
+    }
+    dict create levels $levels compression $compression c3 [dict get $cubic c3]
+}
+
+# Figure name of a level, m12 for -12 dBm
+proc extract::level_name {pin} {
+    string map {- m . p} [format %g $pin]
+}
+
+# Print the staircase's own figures
+proc extract::staircase_figures {result} {
+    set gates {}
+    foreach level [dict get $result levels] {
+        set name [level_name [dict get $level nominal]]
+        figure gate_${name}_mv [dict get $level gate_mv]
+        if {[dict get $level change_db] ne ""} {
+            figure change_${name}_db [dict get $level change_db]
+        }
+        lappend gates [dict get $level gate_mv]
+    }
+    figure gate_max_mv [fit::largest $gates]
+    figure window_change_db [fit::window_change [dict get $result levels]]
+    figure p1db_dbm [dict get $result compression p1db]
+    figure tone_gain_db [dict get $result compression small]
+    figure c3 [dict get $result c3]
+}
+
+# Print a mode's transistor figures and its fitted pole
+proc extract::pole_figures {signal} {
+    variable edges
+    variable centre
+
+    foreach freq $edges {
+        set point [fit::at_frequency [dict get $signal points] $freq]
+        set mhz [expr {round($freq / 1e6)}]
+        figure s21_${mhz}_db [fit::db [lindex $point 2]]
+        figure s21_${mhz}_deg [fit::degrees [lindex $point 2]]
+        figure s11_${mhz}_db [fit::db [lindex $point 1]]
+    }
+    figure nf_db [fit::noise_figure_db [dict get $signal sv]]
+    set pole [dict get $signal pole]
+    set gain [list [dict get $pole a_re] [dict get $pole a_im]]
+    figure gain_db [fit::db $gain]
+    figure gain_deg [fit::degrees $gain]
+    figure centre_mhz [expr {($centre + [dict get $pole delta]) / 1e6}]
+    figure half_bw_mhz [expr {[dict get $pole half_bw] / 1e6}]
+    figure pole_err_db [dict get $pole worst_db]
+    figure noise_nv [expr {1e9*sqrt([dict get $signal sv])}]
+}
+
+# Print the model's agreement with one mode's transistors
+proc extract::agreement_figures {signal model prefix} {
+    set points [dict get $signal points]
+    foreach mhz {2400 2480} {
+        set s21 [lindex [fit::at_frequency $points [expr {$mhz*1e6}]] 2]
+        figure s21_err_${mhz}_db [expr {abs([dict get $model ${prefix}_s21_${mhz}_db] - [fit::db $s21])}]
+        set phase [expr {[dict get $model ${prefix}_s21_${mhz}_deg] - [fit::degrees $s21]}]
+        figure s21_phase_err_${mhz}_deg [expr {$phase - 360.0*round($phase / 360.0)}]
+    }
+    figure nf_err_db [expr {abs([dict get $model ${prefix}_nf_db] - [fit::noise_figure_db [dict get $signal sv]])}]
+    figure iip3_dbm [dict get $model ${prefix}_iip3_dbm]
+    figure s21_min_db [dict get $model ${prefix}_s21_min_db]
+}
+
+proc extract::pole_parameters {pole sv prefix} {
+    dict create \
+        ${prefix}GAIN_RE [dict get $pole a_re] ${prefix}GAIN_IM [dict get $pole a_im] \
+        ${prefix}CENTRE_HZ [dict get $pole delta] ${prefix}HALF_BW_HZ [dict get $pole half_bw] \
+        ${prefix}NOISE_V2HZ $sv
+}
+
+# Enable delays, table and supply current from the startup bench's run
+proc extract::enable {text} {
+    variable directory
+
+    set names {i_ref off_ua}
+    for {set n 1} {$n <= 7} {incr n} {
+        lappend names settle_en${n}_ns
+    }
+    set values [fit::log_values $text $names "the startup run"]
+    set times [dict create]
+    foreach name {en1 off1 en2 off3 en3 off4 en4 off5 en5 off6 en6 train en7 pulse period pulses} {
+        dict set times $name [dict get [fit::log_values $text edge_$name "the startup run"] edge_$name]
+    }
+
+    # Write the pattern and take it back as the testbench will
+    set pattern [file join $directory enable_pattern.txt]
+    write_file $pattern [fit::enable_pattern_text [fit::startup_edges $times]]
+    set edges [fit::read_enable_pattern $pattern]
+
+    set delays {}
+    for {set n 1} {$n <= 7} {incr n} {
+        lappend delays [expr {1e-9*[dict get $values settle_en${n}_ns]}]
+    }
+    set table [fit::enable_fit $edges $delays]
+    if {![dict get $table reached]} {
+        say [format "note: the seventh enable is slower than any recovery time constant gives; RECOVER_S held at %.3g s" \
+            [dict get $table recover]]
+    }
+
+    # Supply current: on from the bench's reference, off after an on interval
+    set i_on [dict get $values i_ref]
+    set i_off [expr {1e-6*[dict get $values off_ua]}]
+    if {$i_on <= 0} {
+        error "the startup run's reference current is not positive ($i_on A)"
+    }
+    set current [fit::read_current [file join $directory startup_current.txt]]
+    set times_column [dict get $current time]
+    set idd [dict get $current idd]
+    set en1 [dict get $times en1]
+    set delay [lindex $delays 0]
+    set i0 [fit::value_at $times_column $idd $en1]
+    set rise [fit::rise_time_constant [fit::charge $times_column $idd $en1 [expr {$en1 + $delay}]] \
+        $i0 $i_on $delay]
+    if {[dict get $rise clamped]} {
+        say "note: the current's rise is slower than a first-order rise can be and still enter its band at the delay"
+    }
+
+    # the fall after the first on interval, read until 10 ns before the next enable
+    set off1 [dict get $times off1]
+    set span [expr {[dict get $times en2] - 10e-9 - $off1}]
+    set fall_charge [expr {[fit::charge $times_column $idd $off1 [expr {$off1 + $span}]] - $i_off*$span}]
+    set fall [fit::fall_time_constant $fall_charge $i_on $i_off]
+
+    dict create delays $delays table $table i_on $i_on i_off $i_off \
+        rise [dict get $rise tau] fall $fall \
+        charge [fit::charge $times_column $idd $en1 [expr {$en1 + 1e-6}]]
+}
+
+proc extract::main {mode} {
     variable directory
     variable header
     variable netlist
     variable corner
-    variable centre
-    variable edges
-    variable t_en
-    variable t_tone
+    variable root
+    variable model_source
+    variable func_deck
     variable figures
+    variable sample_period
+    variable seed
+    variable centre
 
     set start [clock seconds]
     set directory [file normalize [environment SIGNOFF_DIR]]
@@ -356,146 +683,165 @@ proc extract::main {} {
             error "$path is missing"
         }
     }
+    set model [fit::model_parameters [file join $root $model_source]]
 
-    # Measure S21 with EN high
-    say "sp with EN high at $corner"
-    simulate sp_on [sp_body "{vdd}" sp_on.txt] sp_on.txt
-    set on [fit::read_sp [file join $directory sp_on.txt]]
-    if {[llength $on] != 9} {
-        error "sp_on.txt holds [llength $on] points, expected 9"
+    # Decks, the longest first
+    set cheap [list \
+        [list sp_on [sp_body "{vdd}" 0 sp_on.txt] sp_on.txt] \
+        [list sp_lowgain [sp_body "{vdd}" "{vdd}" sp_lowgain.txt] sp_lowgain.txt] \
+        [list sp_off [sp_body 0 0 sp_off.txt] sp_off.txt] \
+        [list noise [noise_body 0 noise.txt] noise.txt] \
+        [list noise_lowgain [noise_body "{vdd}" noise_lowgain.txt] noise_lowgain.txt]]
+    if {$mode eq "high"} {
+        set decks [concat [list \
+            [list staircase [staircase_body high staircase.txt] staircase.txt] \
+            [list startup [startup_body] startup_current.txt]] $cheap]
+    } elseif {$mode eq "low"} {
+        set decks [concat [list \
+            [list staircase_lowgain [staircase_body low staircase_lowgain.txt] staircase_lowgain.txt]] $cheap]
+    } else {
+        set decks [concat [list [list func [bench_body $func_deck] envelope.txt]] $cheap]
     }
-    set s21 {}
-    foreach point $on {
-        lappend s21 [list [lindex $point 0] [lindex $point 2]]
-    }
+    say "[llength $decks] ngspice runs at $corner, [dict get {high {high gain} low {low gain} switch {gain switching}} $mode]"
+    set logs [run_decks $decks]
 
-    # Measure S21 with EN low
-    say "sp with EN low at $corner"
-    simulate sp_off [sp_body 0 sp_off.txt] sp_off.txt
+    # Fit both gain sets and the off state
+    say "fitting the poles"
+    set high [small_signal sp_on.txt noise.txt]
+    set low [small_signal sp_lowgain.txt noise_lowgain.txt]
     set h_off [lindex [fit::at_frequency [fit::read_sp [file join $directory sp_off.txt]] $centre] 2]
+    set values [dict merge \
+        [dict create TS $sample_period SEED $seed OFF_RE [lindex $h_off 0] OFF_IM [lindex $h_off 1]] \
+        [pole_parameters [dict get $high pole] [dict get $high sv] ""] \
+        [pole_parameters [dict get $low pole] [dict get $low sv] LOW_]]
 
-    # Measure the added noise
-    say "noise at 2.44 GHz at $corner"
-    set text [simulate noise [noise_body] noise.txt]
-    if {[regexp {Using KLU} $text]} {
-        error "the noise run used KLU, which breaks .noise"
-    }
-    set inoise [lindex [fit::at_frequency [fit::read_noise [file join $directory noise.txt]] $centre] 1]
-    set sv [expr {$inoise * $inoise}]
-
-    # Run the power-up and the staircase
-    say "power-up and compression staircase at $corner"
-    simulate tran [tran_body] tran.txt
-    set tran [fit::read_tran [file join $directory tran.txt]]
-
-    # Read the supply current and the enable delay
-    set times [dict get $tran time]
-    set idd [dict get $tran idd]
-    set idd_off [fit::mean $times $idd [expr {$t_en - 110e-9}] [expr {$t_en - 10e-9}]]
-    set idd_on [fit::mean $times $idd [expr {$t_tone - 110e-9}] [expr {$t_tone - 10e-9}]]
-    if {$idd_on <= 0} {
-        error "the supply current before the tone is not positive ($idd_on A)"
-    }
-    set delay [fit::settling $times $idd $t_en [expr {$t_tone - 10e-9}] $idd_on [expr {0.02*$idd_on}]]
-    if {$delay > $t_tone - $t_en - 200e-9} {
-        error [format "the supply current settled only %.0f ns after EN, too close to the tone" [expr {$delay*1e9}]]
-    }
-
-    # Read each level's fundamentals, x being half the EMF
-    set curve {}
-    foreach level [extract::level_times] {
-        lassign $level pin - read stop
-        set out [fit::fundamental $times [dict get $tran out] $read $stop $centre $t_tone]
-        set emf [fit::fundamental $times [dict get $tran emf] $read $stop $centre $t_tone]
-        set x [expr {[fit::cabs $emf] / 2.0}]
-        set pin_read [expr {10.0*log10($x*$x / 100.0 / 1e-3)}]
-        lappend curve [list $pin_read [expr {20.0*log10([fit::cabs $out] / $x)}]]
+    if {$mode eq "high"} {
+        say "fitting the cubic and the enable"
+        set staircase [compression high staircase.txt]
+        dict set values C3 [dict get $staircase c3]
+        set enable [enable [dict get $logs startup]]
+        set table [dict get $enable table]
+        dict set values POWERUP_DELAY_S [dict get $table powerup]
+        foreach j {1 2 3 4 5} off [dict get $table offs] delay [dict get $table delays] {
+            dict set values OFF${j}_S $off
+            dict set values DELAY${j}_S $delay
+        }
+        dict set values RECOVER_S [dict get $table recover]
+        dict set values IDD_ON_MA [expr {1e3*[dict get $enable i_on]}]
+        dict set values IDD_OFF_MA [expr {1e3*[dict get $enable i_off]}]
+        dict set values IDD_RISE_S [dict get $enable rise]
+        dict set values IDD_FALL_S [dict get $enable fall]
+    } elseif {$mode eq "low"} {
+        say "fitting the cubic"
+        set staircase [compression low staircase_lowgain.txt]
+        dict set values LOW_C3 [dict get $staircase c3]
+    } else {
+        say "fitting the switching times"
+        set switching [switching [file join $directory envelope.txt]]
+        set delays [fit::switch_delays \
+            [expr {1e-9*[dict get $switching switch_to_low_ns]}] \
+            [expr {1e-9*[dict get $switching switch_to_high_ns]}] \
+            [dict get $high pole] [dict get $low pole]]
+        dict set values TO_LOW_S [dict get $delays to_low]
+        dict set values TO_HIGH_S [dict get $delays to_high]
     }
 
-    # Write the curve for the plot
-    set chan [open [file join $directory compression.txt] w]
-    puts $chan "# input_dbm gain_db"
-    foreach level $curve {
-        puts $chan [format "%.6f %.6f" {*}$level]
-    }
-    close $chan
-
-    # Fit the pole and the cubic
-    say "fitting the pole and the cubic"
-    set pole [fit::pole $s21]
-    set compression [fit::compression $curve]
-    set cubic [fit::cubic [dict get $compression below]]
-    if {[dict get $cubic c3] >= 0} {
-        error "the fitted c3 is [dict get $cubic c3], so the staircase shows no compression below its 1 dB point"
-    }
-
-    # Write the parameters. The model takes CENTRE_HZ as the pole's offset
-    # from 2.44 GHz (delta), not as an absolute frequency.
-    set parameters [dict create \
-        GAIN_RE [dict get $pole a_re] GAIN_IM [dict get $pole a_im] \
-        CENTRE_HZ [dict get $pole delta] HALF_BW_HZ [dict get $pole half_bw] \
-        OFF_RE [lindex $h_off 0] OFF_IM [lindex $h_off 1] \
-        NOISE_V2HZ $sv C3 [dict get $cubic c3] ENABLE_DELAY_S $delay \
-        IDD_ON_MA [expr {1e3*$idd_on}] IDD_OFF_MA [expr {1e3*$idd_off}] SEED 1]
-    write_file [file join $directory sugarmatch_params.svh] [fit::parameter_text $corner $parameters]
+    # Write the parameters, a noise-free copy and the enable pattern
+    set bench [dict get {high model low model_lowgain switch model_switch} $mode]
+    set title [list "sugarmatch model parameters at $corner, $bench bench" \
+        "generated by model/extract.tcl from the transistors at this corner"]
+    write_file [file join $directory sugarmatch_params.svh] [fit::parameter_text $title $model $values]
+    dict set values NOISE_V2HZ 0.0
+    dict set values LOW_NOISE_V2HZ 0.0
+    write_file [file join $directory sugarmatch_quiet.svh] \
+        [fit::parameter_text [concat $title {{noise-free copy}}] $model $values]
 
     # Run the model on its testbench
-    say "model testbench in Icarus at $corner"
-    set model [run_model]
-    foreach name {
-        model_s21_2400_db model_s21_2440_db model_s21_2480_db
-        model_s21_2400_deg model_s21_2440_deg model_s21_2480_deg
-        model_s21_min_db model_p1db_dbm model_iip3_dbm model_nf_db
-        model_delay_ns model_idd_on_ma model_idd_off_ma
-    } {
-        if {![dict exists $model $name]} {
+    say "model testbench in Icarus at $corner, +measure=$mode"
+    set results [run_model $mode]
+    if {$mode eq "high"} {
+        set prefix model
+        set required {model_delay_ns model_idd_on_ma model_idd_off_ma model_charge_1us_nc}
+        for {set n 1} {$n <= 7} {incr n} {
+            lappend required model_delay_en${n}_ns
+        }
+        set curve model_compression.txt
+    } elseif {$mode eq "low"} {
+        set prefix model_lowgain
+        set required {}
+        set curve model_compression_lowgain.txt
+    } else {
+        set required {model_to_low_ns model_to_high_ns}
+    }
+    if {$mode ne "switch"} {
+        foreach name {s21_2400_db s21_2440_db s21_2480_db s21_2400_deg s21_2440_deg s21_2480_deg
+                s21_min_db p1db_dbm iip3_dbm nf_db} {
+            lappend required ${prefix}_$name
+        }
+    }
+    foreach name $required {
+        if {![dict exists $results $name]} {
             error "the model testbench printed no $name"
         }
     }
-    check_curve [file join $directory model_compression.txt]
-
-    # Print the transistors' figures
-    foreach freq $edges {
-        set point [fit::at_frequency $on $freq]
-        set mhz [expr {round($freq / 1e6)}]
-        figure s21_${mhz}_db [fit::db [lindex $point 2]]
-        figure s21_${mhz}_deg [fit::degrees [lindex $point 2]]
-        figure s11_${mhz}_db [fit::db [lindex $point 1]]
+    if {$mode ne "switch"} {
+        check_curve [file join $directory $curve]
     }
-    set nf [fit::noise_figure_db $sv]
-    figure nf_db $nf
-    figure p1db_dbm [dict get $compression p1db]
-    figure tone_gain_db [dict get $compression small]
-    figure delay_ns [expr {1e9*$delay}]
-    figure idd_on_ma [expr {1e3*$idd_on}]
-    figure idd_off_ua [expr {1e6*$idd_off}]
 
-    # Print the fitted parameters
-    set gain [list [dict get $pole a_re] [dict get $pole a_im]]
-    figure gain_db [fit::db $gain]
-    figure gain_deg [fit::degrees $gain]
-    figure centre_mhz [expr {($centre + [dict get $pole delta]) / 1e6}]
-    figure half_bw_mhz [expr {[dict get $pole half_bw] / 1e6}]
-    figure pole_err_db [dict get $pole worst_db]
-    figure off_db [fit::db $h_off]
-    figure noise_nv [expr {1e9*sqrt($sv)}]
-    figure c3 [dict get $cubic c3]
-    figure enable_delay_ns [expr {1e9*$delay}]
-
-    # Print the model's figures and their agreement
-    dict for {name value} $model {
+    # Print the transistors' figures, the fit and the agreement
+    if {$mode eq "high"} {
+        set signal $high
+    } else {
+        set signal $low
+    }
+    if {$mode ne "switch"} {
+        pole_figures $signal
+        staircase_figures $staircase
+    }
+    if {$mode eq "high"} {
+        figure off_db [fit::db $h_off]
+        set delays [dict get $enable delays]
+        figure delay_ns [expr {1e9*[lindex $delays 0]}]
+        figure idd_on_ma [expr {1e3*[dict get $enable i_on]}]
+        figure idd_off_ua [expr {1e6*[dict get $enable i_off]}]
+        figure charge_1us_nc [expr {1e9*[dict get $enable charge]}]
+        figure powerup_delay_ns [expr {1e9*[dict get $table powerup]}]
+        foreach j {1 2 3 4 5} delay [dict get $table delays] {
+            figure table_delay${j}_ns [expr {1e9*$delay}]
+        }
+        figure recover_ns [expr {1e9*[dict get $table recover]}]
+        figure idd_rise_ns [expr {1e9*[dict get $enable rise]}]
+        figure idd_fall_ns [expr {1e9*[dict get $enable fall]}]
+    } elseif {$mode eq "switch"} {
+        figure switch_to_low_ns [dict get $switching switch_to_low_ns]
+        figure switch_to_high_ns [dict get $switching switch_to_high_ns]
+        figure to_low_ns [expr {1e9*[dict get $delays to_low]}]
+        figure to_high_ns [expr {1e9*[dict get $delays to_high]}]
+    }
+    dict for {name value} $results {
         if {[string match model_* $name]} {
             figure $name $value
         }
     }
-    set s21_2400 [fit::db [lindex [fit::at_frequency $on 2.40e9] 2]]
-    set s21_2480 [fit::db [lindex [fit::at_frequency $on 2.48e9] 2]]
-    figure s21_err_2400_db [expr {abs([dict get $model model_s21_2400_db] - $s21_2400)}]
-    figure s21_err_2480_db [expr {abs([dict get $model model_s21_2480_db] - $s21_2480)}]
-    figure iip3_dbm [dict get $model model_iip3_dbm]
-    figure s21_min_db [dict get $model model_s21_min_db]
-    figure nf_err_db [expr {abs([dict get $model model_nf_db] - $nf)}]
-    figure delay_err_ns [expr {abs([dict get $model model_delay_ns] - 1e9*$delay)}]
+    if {$mode ne "switch"} {
+        agreement_figures $signal $results $prefix
+    }
+    if {$mode eq "high"} {
+        set errors {}
+        for {set n 1} {$n <= 7} {incr n} {
+            set transistors [expr {1e9*[lindex $delays $n-1]}]
+            set error [expr {[dict get $results model_delay_en${n}_ns] - $transistors}]
+            figure delay_en${n}_ns $transistors
+            figure delay_err_en${n}_ns $error
+            lappend errors $error
+        }
+        figure delay_err_ns [fit::largest $errors]
+        figure charge_err_nc [expr {[dict get $results model_charge_1us_nc] - 1e9*[dict get $enable charge]}]
+    } elseif {$mode eq "switch"} {
+        figure switch_err_ns [fit::largest [list \
+            [expr {[dict get $results model_to_low_ns] - [dict get $switching switch_to_low_ns]}] \
+            [expr {[dict get $results model_to_high_ns] - [dict get $switching switch_to_high_ns]}]]]
+    }
 
     foreach {name value} $figures {
         puts [format "%s = %.10g" $name $value]
@@ -503,8 +849,29 @@ proc extract::main {} {
     say "done at $corner in [expr {[clock seconds] - $start}] s"
 }
 
+# Merge the three benches' lists for the committed tt set
+proc extract::merge {model lowgain switch} {
+    variable lowgain_terms
+    variable switch_terms
+    puts [join [fit::parameter_lines [fit::merge_parameters $model \
+        $lowgain $lowgain_terms $switch $switch_terms]] \n]
+}
+
 if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
-    if {[catch {extract::main} message]} {
+    set arguments $::argv
+    if {$arguments eq ""} {
+        set command {extract::main high}
+    } elseif {$arguments eq "lowgain"} {
+        set command {extract::main low}
+    } elseif {$arguments eq "switch"} {
+        set command {extract::main switch}
+    } elseif {[lindex $arguments 0] eq "merge" && [llength $arguments] == 4} {
+        set command [list extract::merge {*}[lrange $arguments 1 end]]
+    } else {
+        puts stderr "usage: tclsh model/extract.tcl ?lowgain|switch? | merge MODEL_LIST LOWGAIN_LIST SWITCH_LIST"
+        exit 2
+    }
+    if {[catch $command message]} {
         puts stderr "model: $message"
         exit 1
     }

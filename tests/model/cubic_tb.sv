@@ -12,17 +12,18 @@ module cubic_tb;
     localparam real CLAMP_OUT = 0.086066296582387;
 
     logic en = 1'b1;
+    logic low_gain = 1'b0;
     real in_re = 0.0;
     real in_im = 0.0;
     real out_re, out_im, idd;
     real expand_re, expand_im, expand_idd;
 
-    // With unity gain and a pole far wider than 1/TS the output is u of
-    // the sample before.
+    // With unity gain and a pole far wider than 1/TS the output is the mean
+    // of u over the present and the last sample, so u once the input holds.
     sugarmatch_rnm #(.C3(-20.0)) dut (
-        .en(en), .in_re(in_re), .in_im(in_im), .out_re(out_re), .out_im(out_im), .idd_ma(idd));
+        .en(en), .low_gain(low_gain), .in_re(in_re), .in_im(in_im), .out_re(out_re), .out_im(out_im), .idd_ma(idd));
     sugarmatch_rnm #(.C3(20.0)) expand (
-        .en(en), .in_re(in_re), .in_im(in_im), .out_re(expand_re), .out_im(expand_im), .idd_ma(expand_idd));
+        .en(en), .low_gain(low_gain), .in_re(in_re), .in_im(in_im), .out_re(expand_re), .out_im(expand_im), .idd_ma(expand_idd));
 
     // Hold the input at |x|^2 = power for a few samples, return the output
     task hold(input real power, output real gain, output real magnitude, output real phase_deg,

@@ -13,6 +13,7 @@ module noise_tb;
     localparam integer SKIP = 8;
 
     logic en = 1'b1;
+    logic low_gain = 1'b0;
     real in_re = 0.0;
     real in_im = 0.0;
     real fast_re, fast_im, fast_idd;
@@ -22,19 +23,22 @@ module noise_tb;
     real quiet_re, quiet_im, quiet_idd;
 
     sugarmatch_rnm #(.TS(0.25e-9), .NOISE_V2HZ(SOURCE_V2HZ), .SEED(7)) fast (
-        .en(en), .in_re(in_re), .in_im(in_im), .out_re(fast_re), .out_im(fast_im), .idd_ma(fast_idd));
+        .en(en), .low_gain(low_gain), .in_re(in_re), .in_im(in_im), .out_re(fast_re), .out_im(fast_im), .idd_ma(fast_idd));
     sugarmatch_rnm #(.TS(0.25e-9), .NOISE_V2HZ(SOURCE_V2HZ), .SEED(7)) twin (
-        .en(en), .in_re(in_re), .in_im(in_im), .out_re(twin_re), .out_im(twin_im), .idd_ma(twin_idd));
+        .en(en), .low_gain(low_gain), .in_re(in_re), .in_im(in_im), .out_re(twin_re), .out_im(twin_im), .idd_ma(twin_idd));
     sugarmatch_rnm #(.TS(0.25e-9), .NOISE_V2HZ(SOURCE_V2HZ), .SEED(8)) other (
-        .en(en), .in_re(in_re), .in_im(in_im), .out_re(other_re), .out_im(other_im), .idd_ma(other_idd));
+        .en(en), .low_gain(low_gain), .in_re(in_re), .in_im(in_im), .out_re(other_re), .out_im(other_im), .idd_ma(other_idd));
     sugarmatch_rnm #(.TS(1.0e-9), .NOISE_V2HZ(SOURCE_V2HZ), .SEED(7)) slow (
-        .en(en), .in_re(in_re), .in_im(in_im), .out_re(slow_re), .out_im(slow_im), .idd_ma(slow_idd));
+        .en(en), .low_gain(low_gain), .in_re(in_re), .in_im(in_im), .out_re(slow_re), .out_im(slow_im), .idd_ma(slow_idd));
     sugarmatch_rnm #(.TS(0.25e-9)) quiet (
-        .en(en), .in_re(in_re), .in_im(in_im), .out_re(quiet_re), .out_im(quiet_im), .idd_ma(quiet_idd));
+        .en(en), .low_gain(low_gain), .in_re(in_re), .in_im(in_im), .out_re(quiet_re), .out_im(quiet_im), .idd_ma(quiet_idd));
 
     real fast_power = 0.0;
     real fast_power_re = 0.0;
     real fast_mean_re = 0.0;
+    real fast_lag = 0.0;
+    real last_re = 0.0;
+    real last_im = 0.0;
     real slow_power = 0.0;
     real quiet_peak = 0.0;
     integer twin_differs = 0;
@@ -49,6 +53,7 @@ module noise_tb;
                 fast_power = fast_power + fast_re * fast_re + fast_im * fast_im;
                 fast_power_re = fast_power_re + fast_re * fast_re;
                 fast_mean_re = fast_mean_re + fast_re;
+                fast_lag = fast_lag + fast_re * last_re + fast_im * last_im;
                 if (twin_re != fast_re || twin_im != fast_im)
                     twin_differs = twin_differs + 1;
                 if (other_re == fast_re)
@@ -56,9 +61,12 @@ module noise_tb;
                 if (quiet_re * quiet_re + quiet_im * quiet_im > quiet_peak)
                     quiet_peak = quiet_re * quiet_re + quiet_im * quiet_im;
             end
+            last_re = fast_re;
+            last_im = fast_im;
             #250;
         end
         fast_power_re = fast_power_re / fast_power;
+        fast_lag = fast_lag / fast_power;
         fast_power = fast_power / FAST_SAMPLES;
         fast_mean_re = fast_mean_re / FAST_SAMPLES;
     endtask
@@ -81,11 +89,16 @@ module noise_tb;
             read_slow;
         join
 
+        // E|n|^2 = Sv/(2*TS), 1.60e-9 V^2 at 0.25 ns and 4.00e-10 at 1 ns.
+        // The output is the mean of the noise of two samples, so it carries
+        // half that power and agrees with its neighbour by half.
         $display("noise: mean |out|^2 over %0d samples at TS 0.25 ns, %0d at TS 1 ns", FAST_SAMPLES, SLOW_SAMPLES);
-        check("power_ts_0p25ns", near(fast_power, 1.60e-9, 0.05 * 1.60e-9),
-              $sformatf("mean |out|^2 %.4g V^2, known 1.60e-9 within 5 %%", fast_power));
-        check("power_ts_1ns", near(slow_power, 4.00e-10, 0.05 * 4.00e-10),
-              $sformatf("mean |out|^2 %.4g V^2, known 4.00e-10 within 5 %%", slow_power));
+        check("power_ts_0p25ns", near(fast_power, 8.01e-10, 0.05 * 8.01e-10),
+              $sformatf("mean |out|^2 %.4g V^2, known 8.01e-10 within 5 %%", fast_power));
+        check("power_ts_1ns", near(slow_power, 2.00e-10, 0.05 * 2.00e-10),
+              $sformatf("mean |out|^2 %.4g V^2, known 2.00e-10 within 5 %%", slow_power));
+        check("neighbour", near(fast_lag, 0.5, 0.03),
+              $sformatf("correlation with the sample before %.4f, known 0.5 within 0.03", fast_lag));
         check("half_in_re", near(fast_power_re, 0.5, 0.025),
               $sformatf("share of the power in re %.4f, half within 0.025", fast_power_re));
         check("zero_mean", near(fast_mean_re * fast_mean_re, 0.0, 25.0 * 0.5 * 1.60e-9 / FAST_SAMPLES),

@@ -1,0 +1,2 @@
+module no_parameters (input logic en);
+endmodule
