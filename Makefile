@@ -120,6 +120,7 @@ compression: netlist layout
 two-tone: netlist layout
 	signoff sim $(CONFIG) two_tone --corner $(subst $(space),$(comma),$(CORNERS)) --samples 0 \
 	    --out build/two_tone
+	git describe --always --dirty > build/two_tone/commit
 	@grep -H 'iip3\|im3_slope\|floor' build/two_tone/spec/two_tone/*/post.log
 
 # extracted S-parameters of each corner as Touchstone files
