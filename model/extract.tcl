@@ -26,20 +26,22 @@ namespace eval extract {
     variable t_edge 1e-9
     variable t_tone 12e-6
 
-    # Staircase of available input power, {dBm cycles settle}. The levels
-    # about each mode's 1 dB point are held 61 cycles and read twice, 20 ns
-    # apart, to show that the gain has settled; the others are held for a
-    # few nanoseconds only. Every level is read over its last six cycles.
+    # Staircase of available input power, {dBm cycles settle}. Every level
+    # is read over its last six cycles. The short levels are held 12 cycles,
+    # so they are read 6 to 12 cycles after their step. The levels about
+    # each mode's 1 dB point at tt are held 61 cycles and read twice, 6 to
+    # 12 cycles and 55 to 61 cycles after the step, so the two readings
+    # show whether a short level's reading has settled.
     variable read_cycles 6
     variable levels_high {
-        {-35 16 0} {-19 10 0} {-15 10 0} {-13 10 0}
+        {-35 16 0} {-19 12 0} {-15 12 0} {-13 12 0}
         {-12 61 1} {-11 61 1} {-10 61 1} {-9 61 1}
-        {-8 10 0} {-6 10 0} {-4 10 0}
+        {-8 12 0} {-6 12 0} {-4 12 0}
     }
     variable levels_low {
-        {-35 16 0} {-19 10 0} {-15 10 0} {-13 10 0} {-11 10 0}
+        {-35 16 0} {-19 12 0} {-15 12 0} {-13 12 0} {-11 12 0}
         {-10 61 1} {-9 61 1} {-8 61 1} {-7 61 1}
-        {-6 10 0} {-4 10 0}
+        {-6 12 0} {-4 12 0}
     }
 
     # terms that only the low-gain and the switching bench fit
