@@ -61,7 +61,10 @@ layout-plot: build/layout/lna_core.gds
 
 # datasheet runs, outside CI: every bench at the four corners, mismatch
 # and noise over 30 samples at tt, three supplies at tt and ss_cold, and
-# the drawn core's sign-off for its area
+# the drawn core's sign-off for its area. signoff sim holds every row at
+# every corner it runs, so the supply power, bound at tt alone, misses at
+# ff_cold there. The corner runs go on past missed rows, which are listed,
+# and make datasheet stops on any figure that a failed run left out.
 DATASHEET_RUNS := build/datasheet
 TT_RUNS := $(DATASHEET_RUNS)/corners/spec
 
@@ -70,7 +73,8 @@ datasheet-runs: netlist layout
 	mkdir -p $(DATASHEET_RUNS)
 	git describe --always --dirty > $(DATASHEET_RUNS)/commit
 	signoff sim $(CONFIG) $(BENCHES) model model_lowgain model_switch --corner $(subst $(space),$(comma),$(CORNERS)) \
-	    --samples 0 --out $(DATASHEET_RUNS)/corners
+	    --samples 0 --out $(DATASHEET_RUNS)/corners > $(DATASHEET_RUNS)/corners.log 2>&1 || \
+	    grep '^row .*missed' $(DATASHEET_RUNS)/corners.log
 	signoff sim datasheet/datasheet.toml sp noise --corner tt --samples 30 --out $(DATASHEET_RUNS)/mismatch
 	signoff sim $(CONFIG) sp --corner tt,ss_cold --at vdd=1.62,1.8,1.98 --samples 0 --out $(DATASHEET_RUNS)/supply
 	signoff run signoff/lna_core.toml --out $(DATASHEET_RUNS)/lna_core
