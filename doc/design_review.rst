@@ -443,9 +443,11 @@ extracted, at tt, ss_cold, ss_hot and ff_cold.
        stage, with the input P1dB no worse than high gain's. The README
        and the datasheet say so. A step ahead of M1 is left to a later
        mode.
-     - ``make compression`` (benches/compression.spice, both modes at tt
-       and ss_cold, outside CI); its figures stand in the README beside
-       high gain's.
+     - ``model.p1db_dbm`` and ``model_lowgain.p1db_dbm``, the
+       transistors' input P1dB from each model bench's staircase at every
+       corner, printed beside each other in the datasheet's gain-step
+       table; ``make compression`` (both modes at tt and ss_cold, outside
+       CI).
    * - G3
      - Switches that also took EN would switch a gate on every EN edge in
        low gain and drain Ccas with the VCAS leg off, and no bench powered
@@ -482,3 +484,143 @@ extracted, at tt, ss_cold, ss_hot and ff_cold.
        1.53 in high gain (ff_cold) and 12.6 in low gain (ss_cold).
      - Rows rollett_k and lowgain_k at every corner; ``make crossings``,
        including ff_cold_1v98_rchigh (doc/crossings.rst).
+
+Review of the model and the datasheet against the transistors
+-------------------------------------------------------------
+
+The model and the datasheet, as they stood for high gain alone, were run
+against the extracted transistors outside CI. Unless a line says otherwise,
+its figures come from ``make datasheet-runs`` on commit ffc25ed (the
+startup, func, model, model_lowgain and model_switch benches at tt,
+ss_cold, ss_hot and ff_cold, core extracted).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 27 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - The model carried one enable delay, taken at the first enable after
+       power-up, while the transistors re-enable faster after a short
+       EN-low pulse and slower after a long one (65 ns late after 5 ns off
+       and 81 ns early after 1 us off at tt). delay_err_ns judged the first
+       enable only.
+     - medium
+     - The delay follows an equivalent EN-low time T, which grows while EN
+       is low and decays with RECOVER_S while EN is high. It is
+       interpolated in ln T between five points fitted from the startup
+       pattern's re-enables, and the first enable after power-up has its
+       own. delay_err_ns is the worst error over the pattern's seven
+       enables: at most 0.37 ns (ss_cold).
+     - Row delay_err_ns (own, at most 2 ns) at every corner, with
+       ``model.delay_err_en1_ns`` to ``model.delay_err_en7_ns``;
+       tests/model.test (enable and pattern cases).
+   * - D2
+     - The model bench timed the enable in its own power-up transient with
+       a 5 ns step, 405 ns at ss_cold against the startup bench's 428 ns.
+     - medium
+     - The model bench runs the startup bench's own deck, with its step
+       guide, and takes the seven enable times from it. In the recorded
+       run the model bench's ``delay_en1_ns`` to ``delay_en7_ns`` equal
+       the startup bench's ``settle_en1_ns`` to ``settle_en7_ns`` to the
+       printed digit at all four corners. The datasheet's enable table
+       times from EN crossing VDD/2, which is 0.52 to 0.79 ns later than
+       the edge's start.
+     - The model and startup benches at every corner in ``make
+       datasheet-runs``; the datasheet's model enable table.
+   * - D3
+     - idd_ma took its off current before the first enable, dropped to
+       leakage at once on a falling EN, and counted 3.24 nC in the first
+       microsecond after an enable against 3.84 to 4.50 nC.
+     - low
+     - IDD_OFF_MA is read at the end of an EN-low interval that follows an
+       on interval. The current falls with IDD_FALL_S (3.8 to 7.1 ns) and
+       rises with IDD_RISE_S (25 to 80 ns), placed so that it enters its
+       2 % band when the enable delay ends. The charge in the first
+       microsecond after the first enable differs from the transistors' by
+       at most 0.0012 nC (ss_hot), of 2.35 to 5.56 nC.
+     - ``model.charge_err_nc`` and ``model.idd_off_ua`` against
+       ``model.model_idd_off_ma`` at every corner; tests/model.test
+       (supply case).
+   * - D4
+     - The sampled update delayed the output by half a sample, a phase
+       error of up to 2.0 degrees at the band edges.
+     - low
+     - The output is the mean of the state before and after each update,
+       which takes out the half-sample lag and leaves 2·pi·B·TS²/12 (about
+       8 ps). The port table says so. The phase error is printed at 2.40
+       and 2.48 GHz in both modes: at most 0.17 degrees (ss_cold, 2.40 GHz,
+       both modes).
+     - ``model.s21_phase_err_2400_deg``, ``model.s21_phase_err_2480_deg``
+       and the same figures of model_lowgain at every corner;
+       tests/model.test (response case).
+   * - D5
+     - Verilator 5.046 stopped on eight lint warnings, SEED changed
+       nothing, and the testbench did not compile in Verilator.
+     - low
+     - The model is clean under ``verilator --lint-only -Wall``. Its noise
+       draws from a seed variable set from SEED, advanced through a copy,
+       and a literal default density no longer merges two instances'
+       parameter sets in Verilator. The testbench compiles in both
+       simulators. .ci/run checks that Verilator is installed.
+     - tests/model_simulators.test under ``make test``: the lint, S21 at
+       2.44 GHz and the noise of two seeds in Icarus and Verilator, and
+       the testbench in both.
+   * - D6
+     - The datasheet gave the compression gap beyond the 1 dB point as
+       0.8 dB where the runs gave 0.92 dB, several tables carried no tag or
+       bench, and the kit's 1/f share of the noise figure was not listed.
+     - low
+     - The compression gap is written by tcl/datasheet.tcl from the runs at
+       every corner. Every table is tagged and names its bench. The noise
+       and noise_lowgain benches print the 1/f share from a per-device
+       noise summary (tcl/noise_share.tcl): 2.4 to 6.1 % of F - 1 in high gain
+       (0.05 to 0.09 dB of the noise figure) and 6.0 to 27.8 % in low gain
+       (0.22 to 1.01 dB).
+     - ``make datasheet``; tests/datasheet.test and
+       tests/noise_share.test under ``make test``.
+   * - L1
+     - The compression staircase held each level about 10 ns, while at
+       ss_cold the gain at -12 dBm kept rising with a time constant of
+       about 67 ns, so the P1dB and c3 read 0.4 to 0.8 dB pessimistic.
+     - medium
+     - Most of the drift was integration error (doc/failures.rst). Both
+       staircases run at reltol 1e-4 and vntol 10 nV and print M1's gate
+       offset from VG at every level. The levels about each mode's 1 dB
+       point are read 6 to 12 and 55 to 61 cycles after their step, and
+       the short levels 6 to 12 cycles after theirs. The largest change
+       between the two readings is 0.0061 dB (high gain, tt), and the gate
+       stays within
+       0.71 mV (low gain, ss_cold) of VG up to the highest held level. The P1dB
+       holds for a
+       blocker that has been steady for about 5 ns or more.
+     - ``model.window_change_db``, ``model_lowgain.window_change_db`` and
+       the gate offsets (``gate_m12_mv`` and so on) at every corner.
+   * - L2
+     - The datasheet said that past the 1 dB point the model reads strong
+       blockers optimistically, which holds at tt only. At ss_cold the
+       model was 1.75 dB pessimistic at -5 dBm.
+     - low
+     - The datasheet gives the transistors' gain and the model's beside
+       each other at every level of the staircase and every corner, with
+       the gap by corner.
+     - ``make datasheet`` (model_compression.txt and the staircase of the
+       model bench at every corner).
+   * - L3
+     - "Full two-tone linearity is taken on the model" read as if a
+       two-tone run stood behind the IIP3 row, while the model's IIP3 is
+       its P1dB plus 9.6 dB by construction.
+     - low
+     - The datasheet says how the model's IIP3 follows from its cubic.
+       ``make two-tone`` runs two tones at 2.43 and 2.45 GHz (-40 to
+       -30 dBm) on the extracted transistors at each corner, outside CI.
+       On commit de6f5a5 it gives IIP3 of -0.29 dBm at tt, -3.15 dBm at
+       ss_cold, +0.20 dBm at ss_hot and -3.07 dBm at ff_cold, with IM3 slopes
+       of 3.02 to 3.13 and the two products' intercepts apart by up to 0.51 dB
+       (ff_cold), against the model's -0.63, -3.11, -0.27 and -2.24 dBm.
+     - ``make two-tone`` (benches/two_tone.spice, tcl/two_tone.tcl), its
+       figures in the datasheet beside the model's; tests/two_tone.test.

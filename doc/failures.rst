@@ -305,3 +305,31 @@ Lg     Worst S11        Where                        Least S21 at 2.4 GHz
 
 Lg is now 7.1 nH, where the two modes' worst cases nearly meet. High gain's
 least S11 moves to 2.32 to 2.45 GHz and low gain's to 2.38 to 2.56 GHz.
+
+Compression read before M1's gate had settled
+---------------------------------------------
+
+The model bench's first staircase ran at ngspice's default tolerances and
+held each level about 10 ns. At ss_cold the transistors' gain at -12 dBm
+then kept rising for over 100 ns with a time constant of about 67 ns,
+together with the supply current, as M1's gate crept above VG under the
+tone: 12.44 dB in the bench's window against 12.61 dB after 148 ns. The
+P1dB of -12.8 dBm and the cubic at ss_cold rested on that reading, about
+0.4 to 0.8 dB pessimistic for a steady blocker. The settling check of the
+time compared two windows of the same 10 ns hold and could not see a drift
+that slow.
+
+Most of the drift was integration error. A gate fed through Rfeed and
+coupled through capacitors carries no DC once the tone is steady, and at
+reltol 1e-4 and vntol 10 nV M1's gate stays within 0.71 mV (low gain, ss_cold)
+of VG up to the
+highest held level. Both model staircases now run at those tolerances and
+print the gate's offset at every level. The levels about each mode's 1 dB
+point at tt are held 61 cycles and read 6 to 12 and 55 to 61 cycles after
+their step, and every other level is held 12 cycles and read 6 to 12
+cycles after its step, where the held levels' early reading lies. In
+``make datasheet-runs`` on commit ffc25ed the two readings differ by at
+most 0.0061 dB (high gain, tt) at the four corners in both modes, so the gain
+has settled
+well within a few nanoseconds of each step at these tolerances, and the
+short levels' readings stand.
