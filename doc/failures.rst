@@ -321,15 +321,13 @@ that slow.
 
 Most of the drift was integration error. A gate fed through Rfeed and
 coupled through capacitors carries no DC once the tone is steady, and at
-reltol 1e-4 and vntol 10 nV M1's gate stays within 0.71 mV (low gain, ss_cold)
-of VG up to the
-highest held level. Both model staircases now run at those tolerances and
-print the gate's offset at every level. The levels about each mode's 1 dB
-point at tt are held 61 cycles and read 6 to 12 and 55 to 61 cycles after
-their step, and every other level is held 12 cycles and read 6 to 12
-cycles after its step, where the held levels' early reading lies. In
-``make datasheet-runs`` on commit ffc25ed the two readings differ by at
-most 0.0061 dB (high gain, tt) at the four corners in both modes, so the gain
-has settled
-well within a few nanoseconds of each step at these tolerances, and the
-short levels' readings stand.
+reltol 1e-4 and vntol 10 nV M1's gate stays within 0.71 mV of VG (low
+gain, ss_cold) up to the highest held level. Both model staircases now run
+at those tolerances and print the gate's offset at every level. The levels
+about each mode's 1 dB point at tt are held 61 cycles and read 6 to 12 and
+55 to 61 cycles after their step, and every other level is held 12 cycles
+and read 6 to 12 cycles after its step, where the held levels' early
+reading lies. In ``make datasheet-runs`` on commit ffc25ed the two readings
+differ by at most 0.0061 dB (high gain, tt) at the four corners in both
+modes, so the gain settles within a few nanoseconds of each step at these
+tolerances, and the short levels' readings stand.
