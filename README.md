@@ -95,8 +95,7 @@ as a switched attenuator at RFIN, would be needed to protect the LNA itself.
 | Im(Zin) | -5.0 to 6.2 ohm at 2.4 GHz | -9.6 to 5.0 ohm at 2.44 GHz |
 | Noise figure at 2.4 GHz | 1.70 to 2.94 dB | 5.92 to 7.53 dB |
 | Rollett K, least from 0.1 to 10 GHz | 1.53 (ff_cold) | 12.6 (ss_cold) |
-| Input P1dB at 2.44 GHz, tt | -10.5 dBm | -7.3 dBm |
-| Input P1dB at 2.44 GHz, ss_cold | -11.6 dBm | -10.4 dBm |
+| Input P1dB at 2.44 GHz | -12.7 dBm (ss_cold) to -10.3 dBm (ss_hot) | -12.4 dBm (ss_cold) to -8.4 dBm (ss_hot) |
 
 | Mode change | Worst of the four corners | Limit |
 |---|---|---|
@@ -109,13 +108,16 @@ The figures come from `signoff run signoff/sugarmatch.toml` on commit
 3cbe8a9 with the core extracted (the sp, sp_lowgain, noise and func
 benches), except the low-gain noise figure, which comes from `signoff sim
 signoff/sugarmatch.toml noise_lowgain` at the four corners on the same
-circuits, and the input P1dB, which comes from `make compression` on the
-same circuits outside CI. The noise figure rises in low gain because the
-tank and load noise are referred through 12 dB less gain. The staircase
-holds each level for 100 ns, because a strong tone moves M1's gate bias
-through Rfeed with a time constant of 56 to 67 ns. It reads each level over
-24 cycles from 20 ns and from 90 ns after the step, and takes the P1dB from
-the later reading. The two differ by at most 0.12 dB (low gain, ss_cold).
+circuits, and the input P1dB, which comes from the staircases of the model
+and model_lowgain benches in `make datasheet-runs` on commit ffc25ed (the
+same circuits). The noise figure rises in low gain because the tank and
+load noise are referred through 12 dB less gain. The staircases run at
+reltol 1e-4 and vntol 10 nV, without which a strong tone pumps M1's gate
+off VG in the simulation, and read the levels about the 1 dB point twice,
+about 3 ns and 23 ns after each step. The two readings differ by at most
+0.006 dB, and M1's gate stays within 0.71 mV of VG up to the highest held
+level (doc/failures.rst). The datasheet gives both modes' P1dB at every
+corner.
 
 ## Results
 
@@ -125,7 +127,10 @@ project's own. The extracted column comes from `signoff run
 signoff/sugarmatch.toml` on commit 3cbe8a9, with lna_core extracted from
 build/layout/lna_core.gds and input_match and tank on their schematics
 (signoff labels these rows "met on the schematic" because two of the three
-cells have no layout). The schematic column comes from `signoff sim
+cells have no layout). The model rows of that column come from `make
+datasheet-runs` on commit ffc25ed, which runs the same benches with
+`signoff sim` at the four corners after the model gained its low-gain set.
+The schematic column comes from `signoff sim
 signoff/sugarmatch.toml sp sp_lowgain noise noise_lowgain startup
 startup_lowgain func --corner tt,ss_cold,ss_hot,ff_cold --schematic` on the
 same circuits and benches, which does not run the mismatch samples, the
@@ -147,15 +152,17 @@ corners and where it occurs, except the rows held at tt alone.
 | Supply power at tt | at most 12 mW | 9.17 mW | 9.09 mW |
 | Transducer gain of a -30 dBm 2.44 GHz tone, tt | at least 11 dB | 15.6 dB | 15.3 dB |
 | Transducer gain of a -30 dBm 2.44 GHz tone | at least 11 dB | 14.0 dB (ss_cold) | 13.4 dB (ss_cold) |
-| Model S21 error at 2.40 GHz | at most 0.5 dB | | 0.035 dB (ss_cold) |
-| Model S21 error at 2.48 GHz | at most 0.5 dB | | 0.032 dB (tt) |
-| IIP3 on the model (stretch) | at least -12 dBm | | -2.7 dBm (ss_cold) |
+| Model S21 error at 2.40 GHz | at most 0.5 dB | | 0.039 dB (ss_cold) |
+| Model S21 error at 2.48 GHz | at most 0.5 dB | | 0.037 dB (tt) |
+| IIP3 on the model (stretch) | at least -12 dBm | | -3.1 dBm (ss_cold) |
 | Start-up gate at the end of every on interval (own row) | at most 100 mV | 0.0044 mV (ss_hot) | 0.0039 mV (ss_hot) |
 | Time into the 2 % band after each enable (own row) | at most 1000 ns | 607 ns (ss_hot) | 604 ns (ss_hot) |
 | Peak supply current over its final value (own row) | at most 1.5 | 1.000 | 1.000 |
-| Least S21 of the model, 2.40 to 2.48 GHz (own row) | at least 11 dB | | 12.79 dB (ss_cold) |
-| Model NF error at 2.44 GHz (own row) | at most 0.2 dB | | 0.011 dB (ss_hot) |
-| Model enable delay error (own row) | at most 2 ns | | 0.16 ns (ss_hot) |
+| Least S21 of the model, 2.40 to 2.48 GHz (own row) | at least 11 dB | | 12.78 dB (ss_cold) |
+| Model NF error at 2.44 GHz (own row) | at most 0.2 dB | | 0.013 dB (ss_hot) |
+| Model enable delay error, worst of seven enables (own row) | at most 2 ns | | 0.37 ns (ss_cold) |
+| Model S21 error in low gain at 2.40 GHz (own row) | at most 0.5 dB | | 0.040 dB (ss_cold) |
+| Model S21 error in low gain at 2.48 GHz (own row) | at most 0.5 dB | | 0.038 dB (tt) |
 | Step, high gain less low gain at 2.44 GHz (own row) | 10 to 14 dB | 11.43 dB (ss_cold) | 11.62 dB (ss_cold) |
 | S11 at 2.40 GHz in low gain (own row) | at most -10 dB | -14.4 dB (ff_cold) | -17.9 dB (ff_cold) |
 | S11 at 2.48 GHz in low gain (own row) | at most -10 dB | -17.6 dB (ff_cold) | -21.8 dB (ss_cold) |
@@ -171,10 +178,10 @@ corners and where it occurs, except the rows held at tt alone.
 
 The core before the gain step peaked at 1.051 on the first enable at
 ss_cold. The drawn gain-step core peaks at 1.000 at every corner in both
-modes. doc/datasheet.md gives the figures at every corner, the band edges,
-the mismatch and supply spread of the current, the enable times and the
-model's parameters, from runs on the core before the gain step (its own
-section on the gain step aside).
+modes. doc/datasheet.md gives the figures at every corner in both modes,
+the band edges, the mismatch and supply spread of the current, the enable
+times, the compression and two-tone intercept, and the model's parameters,
+from `make datasheet-runs` on commit ffc25ed.
 
 ![S-parameters at tt](doc/plots/sparams_tt.png)
 
@@ -226,30 +233,46 @@ once per finger (doc/failures.rst).
 
 model/sugarmatch_rnm.sv is a real-number SystemVerilog model of the whole
 LNA for your chip's simulations. It works on complex envelopes around
-2.44 GHz, sampled every TS (0.25 ns by default), and covers the gain with
-one complex pole fitted over 2.40 to 2.48 GHz, the gain with EN low, the
-added noise referred to the source, a cubic compression clamped at its
-peak, the enable delay and the supply current. Its ports carry the incident
-wave at RFIN and the wave delivered into 50 ohm at RFOUT in peak volts, so
-that S21 = out/in. It runs in Icarus (`iverilog -g2012`) with no warning
-under `-Wall`.
+2.44 GHz, sampled every TS (0.25 ns by default). Each gain mode has its own
+complex gain with one complex pole fitted over 2.40 to 2.48 GHz, its own
+added noise referred to the source and its own cubic compression, clamped
+at its peak. The model also covers the gain with EN low, the change of
+gain set after a LOWGAIN edge, an enable delay that follows how long EN
+was low, and the supply current with its own rise and fall. Its ports carry
+the incident wave at RFIN and the wave delivered into 50 ohm at RFOUT in
+peak volts, so that S21 = out/in, and the output follows the input with no
+sampling delay beyond 2·pi·B·TS²/12 (about 8 ps). It runs in Icarus
+Verilog 13 (`iverilog -g2012 -Wall`, no warning) and Verilator 5.046
+(`verilator --lint-only -Wall`, clean), and its noise is seeded from SEED
+in both.
 
 ```systemverilog
 sugarmatch_rnm #(
 `include "sugarmatch_tt.svh"
-) lna (.en(en), .in_re(in_re), .in_im(in_im),
+) lna (.en(en), .low_gain(low_gain), .in_re(in_re), .in_im(in_im),
        .out_re(out_re), .out_im(out_im), .idd_ma(idd_ma));
 ```
 
 model/sugarmatch_tt.svh is the parameter set at tt, generated by `make
-model-params`. The model bench, `signoff sim signoff/sugarmatch.toml model
---corner C`, regenerates the set at any corner from the extracted circuit:
-model/extract.tcl runs sp with EN high and low, .noise with noiseless port
-resistors, and one transient with the power-up and a staircase of tone
-levels, fits the terms, writes sugarmatch_params.svh into its run folder,
-runs the model on model/sugarmatch_tb.sv in Icarus and prints the model's
-agreement with the transistors. Full linearity (IIP3) is taken on the
-model. The datasheet gives the parameters at every corner.
+model-params`. Three command benches fit the model to the extracted circuit
+at any corner (`signoff sim signoff/sugarmatch.toml model --corner C`),
+each writing its set into its run folder as sugarmatch_params.svh:
+
+| Bench | Runs | Fits |
+|---|---|---|
+| model | sp with EN high and low, .noise with noiseless port resistors, the startup bench's deck, and a staircase of tone levels in high gain | the high-gain set, the gain with EN low, the enable delay and the supply current |
+| model_lowgain | the same sp and .noise runs, and a staircase in low gain | the low-gain set |
+| model_switch | the same sp and .noise runs, and the func bench's deck | the change of set after a LOWGAIN edge; binds no row and runs outside CI |
+
+Each bench then runs the model on model/sugarmatch_tb.sv in Icarus and
+prints its agreement with the transistors: S21 and its phase at 2.40 and
+2.48 GHz, the noise figure, the time into the 2 % band after each of the
+startup pattern's seven enables, the supply charge in the first
+microsecond, and the switching times. Both staircases run at reltol 1e-4
+and vntol 10 nV and print M1's gate offset from VG at every level. The
+model's IIP3 follows from its cubic, at its P1dB plus about 9.6 dB, so it
+cannot show the two IM3 products apart. `make two-tone` runs two tones on
+the transistors at each corner, outside CI, and the datasheet gives both.
 
 sugarmatch has no control logic (EN is a pin), so it has no logic bench,
 no OpenROAD flow and no logic fault.
@@ -262,7 +285,9 @@ make test            # Tcl and model tests, Touchstone files and the scikit-rf c
 make layout          # build/layout/lna_core.gds from layout/lna_core.tcl
 make layout-plot     # doc/plots/lna_core_layout.png from the GDS
 make touchstone      # build/touchstone/sugarmatch_CORNER.s2p, the extracted S-parameters of each corner
-make model-params    # model/sugarmatch_tt.svh from a fresh run of the model bench at tt
+make model-params    # model/sugarmatch_tt.svh from fresh runs of the three model benches at tt
+make two-tone        # two-tone IIP3 of the transistors at the four corners, outside CI
+make compression     # compression staircase with long holds in both modes at tt and ss_cold, outside CI
 make crossings       # every bench at the nine crossings, outside CI (doc/crossings.rst)
 make datasheet-runs  # the runs behind the datasheet, outside CI
 make datasheet       # the tables of doc/datasheet.md from those runs
@@ -283,7 +308,7 @@ the longest single run.
 ## Tools
 
 The project needs ngspice 45, xschem, Magic, netgen, KLayout, Icarus
-Verilog 13, Tcl 8.6, Python 3 with scikit-rf (in the venv build/venv that
+Verilog 13, Verilator 5.046, Tcl 8.6 with tcllib, Python 3 with scikit-rf (in the venv build/venv that
 .ci/run makes), the SKY130 kit under `$PDK_ROOT`, gnuplot for the plots,
 and `signoff`, the sign-off command. `signoff run` holds every bench to the
 specification's locked rows at tt, ss_cold, ss_hot and ff_cold, with a
@@ -328,15 +353,18 @@ signoff's netlist of the cells.
 | Bench | Deck | Prints |
 |---|---|---|
 | sp | benches/sp.spice | s11_db, s21_db, s12_db, s22_db at 2.4 GHz, S11 and S21 at 2.40, 2.44 and 2.48 GHz, the frequencies of the least S11 and greatest S21, Re and Im of Zin, headroom; k_min and delta_max from tcl/stability.tcl |
-| noise | benches/noise.spice | nf_db at 2.4 GHz, with the source referred to 290 K at every corner, and NF from 2.2 to 2.6 GHz for the plot |
+| noise | benches/noise.spice | nf_db at 2.4 GHz, with the source referred to 290 K at every corner, and NF from 2.2 to 2.6 GHz for the plot; tcl/noise_share.tcl prints the kit's 1/f share of the noise figure from a per-device summary |
 | startup | benches/startup.spice | settle_pct, settle_ns and peak_ratio over seven judged enables, each enable's entry time from its edge and from EN crossing VDD/2, power_mw, off_ua, startup_gate_mv, vg90_ns |
 | sp_lowgain | benches/sp_lowgain.spice | the same S-parameters in low gain, Im(Zin) and the frequency of the least S11, and gain_step_db and phase_step_deg against high gain at 2.44 GHz; k_min and delta_max from tcl/stability.tcl |
-| noise_lowgain | benches/noise_lowgain.spice | nf_db at 2.40 GHz and nf_2440_db in low gain, binds no row |
+| noise_lowgain | benches/noise_lowgain.spice | nf_db at 2.40 GHz and nf_2440_db in low gain, and the 1/f share as for noise; binds no row |
 | startup_lowgain | benches/startup_lowgain.spice | the startup figures with LOWGAIN high at every enable, after one LOWGAIN edge during the ramp and a 1 us LOWGAIN-low pulse while EN is low |
 | func | benches/func.spice | gain_db of a -30 dBm 2.44 GHz tone after power-up, then LOWGAIN high for 300 ns and low for 300 ns; tcl/gain_switch.tcl prints lowgain_gain_db, switch_to_low_ns, switch_to_high_ns, gain_switch_ns, tone_step_db and vcas_step_mv from the envelope of each whole cycle |
 | compression | benches/compression.spice | input P1dB from eleven tone levels held 100 ns each, run by `make compression` in both modes at tt and ss_cold, outside CI and binding no row |
 | fixed | benches/fixed.spice | s11_db, Re and Im of Zin of the fixed-current copy |
-| model | model/extract.tcl (a command) | s21_err_2400_db, s21_err_2480_db, iip3_dbm, s21_min_db, nf_err_db, delay_err_ns, the fitted parameters and the transistors' figures beside them |
+| model | model/extract.tcl (a command) | s21_err_2400_db, s21_err_2480_db and their phase errors, iip3_dbm, s21_min_db, nf_err_db, delay_err_ns over seven enables, charge_err_nc, the transistors' high-gain P1dB, the fitted parameters and the transistors' figures beside them |
+| model_lowgain | model/extract.tcl lowgain (a command) | the same S21, phase and noise figures in low gain, the transistors' low-gain P1dB and the low-gain set |
+| model_switch | model/extract.tcl switch (a command) | switch_err_ns, the model's switching times against the func deck's, and TO_LOW_S and TO_HIGH_S; binds no row, outside CI |
+| two_tone | benches/two_tone.spice | iip3_dbm of the transistors from tones at 2.43 and 2.45 GHz at -40, -35 and -30 dBm, each IM3 product's own intercept and the IM3 slope, from tcl/two_tone.tcl; run by `make two-tone`, outside CI and binding no row |
 | op | benches/op.spice | gm(Ma)·Rset and leg currents, schematic only, binds no row |
 
 The benches probe only VG, VCAS and KICK inside the core, which are nets of
@@ -349,8 +377,8 @@ depend on the integrator (doc/failures.rst).
 ## Planted faults
 
 Each fault is a patch in tests/faults that `signoff run` applies to a copy,
-rebuilds, and must see fail. All six were caught in the runs named under
-Results and Drawn core.
+rebuilds, and must see fail. All seven were caught in the CI run named under
+Commands.
 
 | Fault | Slip | Caught by |
 |---|---|---|
@@ -358,6 +386,7 @@ Results and Drawn core.
 | startup_once | the sense node's pull-down chain replaced by one MIM unit, so the start-up fires at the first enable only | row bias_settling |
 | bias_unit_swap | one letter of the common-centroid pattern swapped, so Ma has 5 units and Mb 15 | LVS of lna_core |
 | model_input_halved | the model takes its input as the source EMF and halves it, so its gain falls by 6 dB | row model_s21_2400 |
+| model_lowgain_polarity | the model reads low_gain as active low, so it runs its high-gain set in low gain | row model_lowgain_s21_2400 |
 | tank_coil_slip | the tank coil Ld entered as 3.8 nH instead of 2.8 nH, which moves the transistors and the model alike | row s21_min_db (7.9 dB at ss_cold) |
 | cascode_drain_slip | M2c's drain tied to DRAIN instead of VDD, in the sheet and the layout, so low gain keeps all 84 fingers in the tank | row gain_step (-0.008 dB at ff_cold) |
 
