@@ -121,10 +121,13 @@ compression: netlist layout
 	    | grep -v 'echo\|let'
 
 # two-tone IIP3 of the transistors at the four corners, outside CI
+# signoff sim refuses an --out folder that holds a file of its own, so the
+# commit is taken before the run and written after it
 two-tone: netlist layout
+	rm -rf build/two_tone
+	commit=$$(git describe --always --dirty); \
 	signoff sim $(CONFIG) two_tone --corner $(subst $(space),$(comma),$(CORNERS)) --samples 0 \
-	    --out build/two_tone
-	git describe --always --dirty > build/two_tone/commit
+	    --out build/two_tone && echo $$commit > build/two_tone/commit
 	@grep -H 'iip3\|im3_slope\|floor' build/two_tone/spec/two_tone/*/post.log
 
 # extracted S-parameters of each corner as Touchstone files

@@ -79,10 +79,12 @@ never supply switching charge. Each gate carries its own 3.4 pF MIM, which
 grounds it at RF, so the switches can be small. The switches follow LOWGAIN
 alone, and an EN edge never moves them.
 
-The mode does not raise the input P1dB. Steering acts above MID, so M1 sees
-the same gate swing in both modes, and M1's compression sets the input P1dB
-in both. Use it to protect the stages after the LNA. A step ahead of M1, such
-as a switched attenuator at RFIN, would be needed to protect the LNA itself.
+The mode is not meant to raise the input P1dB, and it raises it little.
+Steering acts above MID, so M1 sees the same gate swing in both modes. In
+the runs named below the low-gain input P1dB lies 0.3 dB (ss_cold) to
+2.0 dB (tt) above high gain's. Use the mode to protect the stages after the
+LNA. A step ahead of M1, such as a switched attenuator at RFIN, would be
+needed to protect the LNA itself.
 
 | Figure, worst of the four corners | High gain | Low gain |
 |---|---|---|
