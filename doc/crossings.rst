@@ -98,19 +98,16 @@ Results
 -------
 
 The figures below come from ``make crossings-runs`` at the nine crossings
-and at the four sign-off corners, run five at a time, and ``make
-crossings-table``, on commits e747bc8 to 3667dda. Those commits hold the
-same circuits and benches. Between them only documents, the tt model
-parameters and the func bench's post step changed, and the post step change
-(two rows at one printed time are taken) was made because the first func
-run at ss_cold_1v62_rclow stopped on such a pair, after which that run was
-repeated. lna_core is drawn and extracted (``signoff extract`` on
-build/layout/lna_core.gds), and input_match and tank are on the schematic.
-signoff's own files label these runs "schematic" because two of the three
-cells have no layout. A row with both a least and a greatest value, such as
-the gain step, is judged as two figures, one for each bound.
+and at the four sign-off corners, run four at a time, and ``make
+crossings-table``, all on commit dbb28d5 in a clean clone. lna_core is
+drawn and extracted (``signoff extract`` on build/layout/lna_core.gds),
+and input_match and tank are on the schematic. signoff's own files label
+these runs "schematic netlists" because two of the three cells have no
+layout. The tables are ``tcl/crossings.tcl``'s output as printed, one per
+bench, with each row named as signoff names it (``bench.row``). An
+asterisk marks a value that misses its row.
 
-One row is missed at one crossing, and it is listed, not mended:
+One row is missed at one crossing, and it is listed, not mended here:
 
 =====================  ===================  ========  ========
 Row                    Corner               Value     Limit
@@ -118,153 +115,239 @@ Row                    Corner               Value     Limit
 gain_switch_ns (func)  sf_cold_1v62_rchigh  113.8 ns  100 ns
 =====================  ===================  ========  ========
 
-High gain at every corner (S11, S21, S12 and NF at 2.4 GHz; K and \|Delta\|
-over 0.1 to 10 GHz; the transient gain of a -30 dBm tone):
+The power row also reads as missed at ff_hot_1v62_rclow (12.36 mW) and at
+ff_cold (12.25 mW). The specification binds it at tt alone (9.09 mW), and
+``signoff run`` judges it there only, so these two are printed, not
+missed.
 
-===================  =========  =========  =========  ========  ============  ===========  ============  ============
-Corner               sp.s11_db  sp.s21_db  sp.s12_db  sp.k_min  sp.delta_max  noise.nf_db  func.gain_db  fixed.s11_db
-===================  =========  =========  =========  ========  ============  ===========  ============  ============
-tt                   -26.08     15.285     -38.707    2.0786    0.99137       2.3434       15.335        -23.672
-ss_cold              -23.812    13.98      -41.193    2.2117    0.99158       2.1109       13.425        -21.205
-ss_hot               -25.853    14.27      -41.346    2.1466    0.99188       2.9447       13.72         -23.781
-ff_cold              -25.57     15.225     -39.171    1.5332    0.99062       1.7013       15.676        -27.508
-ss_cold_1v62_rclow   -34.531    14.323     -41.189    2.2133    0.9902        1.9387       14.772        -33.981
-ss_hot_1v62_rclow    -29.288    14.571     -41.325    2.1364    0.99055       2.7228       15.031        -35.612
-ff_hot_1v62_rchigh   -21.636    13.927     -36.162    2.072     0.99235       2.7563       13.45         -20.071
-ff_hot_1v62_rclow    -25.932    14.106     -35.225    1.9383    0.99113       2.5769       14.43         -20.442
-ff_cold_1v98_rchigh  -32.178    15.509     -39.467    1.4235    0.99195       1.7972       15.051        -26.795
-tt_1v62              -24.969    15.006     -38.371    2.1934    0.9914        2.3867       15.039        -22.891
-tt_1v98              -27.041    15.53      -39.022    1.9834    0.99134       2.306        15.598        -24.472
-sf_cold_1v62_rchigh  -22.086    14.24      -39.531    1.6189    0.99181       2.0159       13.763        -20.686
-fs_hot_1v62_rclow    -32.017    14.623     -38.39     2.4337    0.99079       2.6427       15.002        -26.444
-===================  =========  =========  =========  ========  ============  ===========  ============  ============
+===================  =======  ======  =======  ============  ========
+Corner               sp.s11   sp.s21  sp.s12   sp.rollett_k  sp.delta
+===================  =======  ======  =======  ============  ========
+ss_cold_1v62_rclow   -34.531  14.323  -41.189  2.2133        0.9902
+ss_hot_1v62_rclow    -29.288  14.571  -41.325  2.1364        0.99055
+ff_hot_1v62_rchigh   -21.636  13.927  -36.162  2.072         0.99235
+ff_hot_1v62_rclow    -25.932  14.106  -35.225  1.9383        0.99113
+ff_cold_1v98_rchigh  -32.178  15.509  -39.467  1.4235        0.99195
+tt_1v62              -24.969  15.006  -38.371  2.1934        0.9914
+tt_1v98              -27.041  15.53   -39.022  1.9834        0.99134
+sf_cold_1v62_rchigh  -22.086  14.24   -39.531  1.6189        0.99181
+fs_hot_1v62_rclow    -32.017  14.623  -38.39   2.4337        0.99079
+tt                   -26.08   15.285  -38.707  2.0786        0.99137
+ss_cold              -23.812  13.98   -41.193  2.2117        0.99158
+ss_hot               -25.853  14.27   -41.346  2.1466        0.99188
+ff_cold              -25.57   15.225  -39.171  1.5332        0.99062
+===================  =======  ======  =======  ============  ========
 
-Start-up and enable in high gain:
+===================  ========  ================
+Corner               noise.nf  noise.nf_typical
+===================  ========  ================
+ss_cold_1v62_rclow   1.9387    1.9387
+ss_hot_1v62_rclow    2.7228    2.7228
+ff_hot_1v62_rchigh   2.7563    2.7563
+ff_hot_1v62_rclow    2.5769    2.5769
+ff_cold_1v98_rchigh  1.7972    1.7972
+tt_1v62              2.3867    2.3867
+tt_1v98              2.306     2.306
+sf_cold_1v62_rchigh  2.0159    2.0159
+fs_hot_1v62_rclow    2.6427    2.6427
+tt                   2.3434    2.3434
+ss_cold              2.1109    2.1109
+ss_hot               2.9447    2.9447
+ff_cold              1.7013    1.7013
+===================  ========  ================
 
-===================  ==================  ================  =======================  =================  ==================
-Corner               startup.settle_pct  startup.power_mw  startup.startup_gate_mv  startup.settle_ns  startup.peak_ratio
-===================  ==================  ================  =======================  =================  ==================
-tt                   0.00017478          9.0929            0.0010544                420.55             1
-ss_cold              0.0061345           5.1856            4.8676e-06               564.9              1
-ss_hot               0.012863            7.1846            0.0039363                603.92             1
-ff_cold              2.6805e-06          12.245            0.00018307               297.35             1
-ss_cold_1v62_rclow   1.1729e-05          7.2062            4.8557e-06               369.03             1
-ss_hot_1v62_rclow    1.8121e-05          9.8514            0.0037701                446.38             1
-ff_hot_1v62_rchigh   0.0073427           9.0312            0.076882                 534.38             1
-ff_hot_1v62_rclow    7.4947e-06          12.362            0.073838                 348.87             1
-ff_cold_1v98_rchigh  0.0028405           8.9856            0.00022395               487.76             1
-tt_1v62              0.00031458          7.7368            0.00072292               454.16             1
-tt_1v98              0.00013008          10.53             0.0015503                404.13             1
-sf_cold_1v62_rchigh  0.0047207           5.425             3.6971e-06               533.12             1
-fs_hot_1v62_rclow    1.0538e-05          10.76             0.066985                 382.36             1
-===================  ==================  ================  =======================  =================  ==================
+===================  =====================  =============  ===================  ============================  ===================
+Corner               startup.bias_settling  startup.power  startup.startup_off  startup.enable_settling_time  startup.enable_peak
+===================  =====================  =============  ===================  ============================  ===================
+ss_cold_1v62_rclow   1.1729e-05             7.2062         4.8557e-06           369.03                        1
+ss_hot_1v62_rclow    1.8121e-05             9.8514         0.0037701            446.38                        1
+ff_hot_1v62_rchigh   0.0073427              9.0312         0.076882             534.38                        1
+ff_hot_1v62_rclow    7.4947e-06             12.362*        0.073838             348.87                        1
+ff_cold_1v98_rchigh  0.0028405              8.9856         0.00022395           487.76                        1
+tt_1v62              0.00031458             7.7368         0.00072292           454.16                        1
+tt_1v98              0.00013008             10.53          0.0015503            404.13                        1
+sf_cold_1v62_rchigh  0.0047207              5.425          3.6971e-06           533.12                        1
+fs_hot_1v62_rclow    1.0538e-05             10.76          0.066985             382.36                        1
+tt                   0.00017478             9.0929         0.0010544            420.55                        1
+ss_cold              0.0061345              5.1856         4.8676e-06           564.9                         1
+ss_hot               0.012863               7.1846         0.0039363            603.92                        1
+ff_cold              2.6805e-06             12.245*        0.00018307           297.35                        1
+===================  =====================  =============  ===================  ============================  ===================
 
-Low gain at every corner (step and S11 from sp_lowgain; switching time,
-step of the tone's gain and VCAS movement from func):
+===================  =====================  =============  ===================  =========================  =========================  =================
+Corner               func.function_typical  func.function  func.gain_switch_ns  func.tone_gain_step (max)  func.tone_gain_step (min)  func.vcas_step_mv
+===================  =====================  =============  ===================  =========================  =========================  =================
+ss_cold_1v62_rclow   14.772                 14.772         55.631               11.967                     11.967                     2.1893
+ss_hot_1v62_rclow    15.031                 15.031         46.601               11.984                     11.984                     2.1415
+ff_hot_1v62_rchigh   13.45                  13.45          56.433               11.404                     11.404                     1.4212
+ff_hot_1v62_rclow    14.43                  14.43          35.936               12.019                     12.019                     1.9684
+ff_cold_1v98_rchigh  15.051                 15.051         61.367               11.737                     11.737                     1.6606
+tt_1v62              15.039                 15.039         55.628               11.715                     11.715                     1.8809
+tt_1v98              15.598                 15.598         53.99                11.769                     11.769                     2.2537
+sf_cold_1v62_rchigh  13.763                 13.763         113.83*              11.617                     11.617                     1.9523
+fs_hot_1v62_rclow    15.002                 15.002         38.803               11.999                     11.999                     1.925
+tt                   15.335                 15.335         54.81                11.746                     11.746                     2.0783
+ss_cold              13.425                 13.425         88.828               11.625                     11.625                     1.6752
+ss_hot               13.72                  13.72          72.019               11.636                     11.636                     1.6125
+ff_cold              15.676                 15.676         40.466               12.105                     12.105                     2.1799
+===================  =====================  =============  ===================  =========================  =========================  =================
 
-===================  =============================  ======================  ======================  ================  ====================  ===================  =======================  =================
-Corner               sp_lowgain.gain_step_db        sp_lowgain.s11_2400_db  sp_lowgain.s11_2480_db  sp_lowgain.k_min  sp_lowgain.delta_max  func.gain_switch_ns  func.tone_step_db        func.vcas_step_mv
-===================  =============================  ======================  ======================  ================  ====================  ===================  =======================  =================
-tt                   11.746                         -27.704                 -27.946                 16.112            0.99134               54.81                11.746                   2.0783
-ss_cold              11.619                         -34.774                 -21.781                 12.623            0.99156               88.828               11.625                   1.6752
-ss_hot               11.635                         -38.766                 -24.643                 12.772            0.99187               72.019               11.636                   1.6125
-ff_cold              12.109                         -17.9                   -23.464                 22.979            0.99059               40.466               12.105                   2.1799
-ss_cold_1v62_rclow   11.969                         -23.386                 -27.311                 16.018            0.99017               55.631               11.967                   2.1893
-ss_hot_1v62_rclow    11.988                         -20.972                 -25.174                 15.947            0.99053               46.601               11.984                   2.1415
-ff_hot_1v62_rchigh   11.394                         -33.718                 -24.331                 18.083            0.99232               56.433               11.404                   1.4212
-ff_hot_1v62_rclow    12.029                         -22.436                 -32.92                  23.135            0.99108               35.936               12.019                   1.9684
-ff_cold_1v98_rchigh  11.737                         -26.213                 -34.745                 16.841            0.99193               61.367               11.737                   1.6606
-tt_1v62              11.716                         -30.599                 -27.158                 16.14             0.99137               55.628               11.715                   1.8809
-tt_1v98              11.77                          -25.658                 -28.125                 16.132            0.99132               53.99                11.769                   2.2537
-sf_cold_1v62_rchigh  11.612                         -30.723                 -21.075                 11.894            0.99179               113.83*              11.617                   1.9523
-fs_hot_1v62_rclow    12.004                         -21.276                 -25.645                 21.552            0.99076               38.803               11.999                   1.925
-===================  =============================  ======================  ======================  ================  ====================  ===================  =======================  =================
+===================  ====================
+Corner               fixed.fixed_bias_s11
+===================  ====================
+ss_cold_1v62_rclow   -33.981
+ss_hot_1v62_rclow    -35.612
+ff_hot_1v62_rchigh   -20.071
+ff_hot_1v62_rclow    -20.442
+ff_cold_1v98_rchigh  -26.795
+tt_1v62              -22.891
+tt_1v98              -24.472
+sf_cold_1v62_rchigh  -20.686
+fs_hot_1v62_rclow    -26.444
+tt                   -23.672
+ss_cold              -21.205
+ss_hot               -23.781
+ff_cold              -27.508
+===================  ====================
 
-Start-up and enable in low gain:
+===================  ==========================  ==========================  ===========================  ===========================  ====================  ========================
+Corner               sp_lowgain.gain_step (max)  sp_lowgain.gain_step (min)  sp_lowgain.lowgain_s11_2400  sp_lowgain.lowgain_s11_2480  sp_lowgain.lowgain_k  sp_lowgain.lowgain_delta
+===================  ==========================  ==========================  ===========================  ===========================  ====================  ========================
+ss_cold_1v62_rclow   11.969                      11.969                      -23.386                      -27.311                      16.018                0.99017
+ss_hot_1v62_rclow    11.988                      11.988                      -20.972                      -25.174                      15.947                0.99053
+ff_hot_1v62_rchigh   11.394                      11.394                      -33.718                      -24.331                      18.083                0.99232
+ff_hot_1v62_rclow    12.029                      12.029                      -22.436                      -32.92                       23.135                0.99108
+ff_cold_1v98_rchigh  11.737                      11.737                      -26.213                      -34.745                      16.841                0.99193
+tt_1v62              11.716                      11.716                      -30.599                      -27.158                      16.14                 0.99137
+tt_1v98              11.77                       11.77                       -25.658                      -28.125                      16.132                0.99132
+sf_cold_1v62_rchigh  11.612                      11.612                      -30.723                      -21.075                      11.894                0.99179
+fs_hot_1v62_rclow    12.004                      12.004                      -21.276                      -25.645                      21.552                0.99076
+tt                   11.746                      11.746                      -27.704                      -27.946                      16.112                0.99134
+ss_cold              11.619                      11.619                      -34.774                      -21.781                      12.623                0.99156
+ss_hot               11.635                      11.635                      -38.766                      -24.643                      12.772                0.99187
+ff_cold              12.109                      12.109                      -17.9                        -23.464                      22.979                0.99059
+===================  ==========================  ==========================  ===========================  ===========================  ====================  ========================
 
-===================  ==========================  ==========================  =========================
-Corner               startup_lowgain.settle_pct  startup_lowgain.peak_ratio  startup_lowgain.settle_ns
-===================  ==========================  ==========================  =========================
-tt                   0.00017797                  1                           420.9
-ss_cold              0.0061097                   1                           565.05
-ss_hot               0.012895                    1                           604.16
-ff_cold              6.9948e-06                  1                           296.9
-ss_cold_1v62_rclow   1.4829e-06                  1                           368.48
-ss_hot_1v62_rclow    1.5067e-05                  1                           446.38
-ff_hot_1v62_rchigh   0.0072768                   1                           533.87
-ff_hot_1v62_rclow    3.8066e-06                  1                           348.38
-ff_cold_1v98_rchigh  0.0028265                   1                           487.72
-tt_1v62              0.00032671                  1                           454.16
-tt_1v98              0.00013029                  1                           404.38
-sf_cold_1v62_rchigh  0.0047174                   1                           533.12
-fs_hot_1v62_rclow    6.6515e-06                  1                           382.16
-===================  ==========================  ==========================  =========================
+===================  =====================================  ===================================  ============================================
+Corner               startup_lowgain.bias_settling_lowgain  startup_lowgain.enable_peak_lowgain  startup_lowgain.enable_settling_time_lowgain
+===================  =====================================  ===================================  ============================================
+ss_cold_1v62_rclow   1.4829e-06                             1                                    368.48
+ss_hot_1v62_rclow    1.5067e-05                             1                                    446.38
+ff_hot_1v62_rchigh   0.0072768                              1                                    533.87
+ff_hot_1v62_rclow    3.8066e-06                             1                                    348.38
+ff_cold_1v98_rchigh  0.0028265                              1                                    487.72
+tt_1v62              0.00032671                             1                                    454.16
+tt_1v98              0.00013029                             1                                    404.38
+sf_cold_1v62_rchigh  0.0047174                              1                                    533.12
+fs_hot_1v62_rclow    6.6515e-06                             1                                    382.16
+tt                   0.00017797                             1                                    420.9
+ss_cold              0.0061097                              1                                    565.05
+ss_hot               0.012895                               1                                    604.16
+ff_cold              6.9948e-06                             1                                    296.9
+===================  =====================================  ===================================  ============================================
+
+===================  =========================  ===================  ==============================  ========================  =========================  ===========================  ===================================  ========================
+Corner               noise_lowgain.nf_freq_ghz  noise_lowgain.nf_db  noise_lowgain.nf_2440_freq_ghz  noise_lowgain.nf_2440_db  noise_lowgain.flicker_pct  noise_lowgain.nf_summary_db  noise_lowgain.nf_without_flicker_db  noise_lowgain.flicker_db
+===================  =========================  ===================  ==============================  ========================  =========================  ===========================  ===================================  ========================
+ss_cold_1v62_rclow   2.4                        5.6719               2.44                            5.7405                    12.558                     5.6719                       5.2548                               0.41703
+ss_hot_1v62_rclow    2.4                        7.1783               2.44                            7.2551                    6.6966                     7.1783                       6.9366                               0.24174
+ff_hot_1v62_rchigh   2.4                        7.3459               2.44                            7.4298                    10.451                     7.3459                       6.9589                               0.38701
+ff_hot_1v62_rclow    2.4                        7.117                2.44                            7.1883                    12.557                     7.117                        6.6537                               0.46329
+ff_cold_1v98_rchigh  2.4                        5.8882               2.44                            5.955                     21.736                     5.8882                       5.124                                0.76415
+tt_1v62              2.4                        6.4946               2.44                            6.5716                    10.921                     6.4946                       6.1101                               0.3845
+tt_1v98              2.4                        6.3581               2.44                            6.4311                    13.278                     6.3581                       5.8905                               0.46754
+sf_cold_1v62_rchigh  2.4                        5.7869               2.44                            5.8648                    13.801                     5.7869                       5.3216                               0.46531
+fs_hot_1v62_rclow    2.4                        7.0099               2.44                            7.0845                    9.2164                     7.0099                       6.6769                               0.33303
+tt                   2.4                        6.4174               2.44                            6.4924                    12.095                     6.4174                       5.9918                               0.4256
+ss_cold              2.4                        5.9731               2.44                            6.055                     10.709                     5.9731                       5.6108                               0.36224
+ss_hot               2.4                        7.526                2.44                            7.6155                    5.9642                     7.526                        7.3074                               0.21865
+ff_cold              2.4                        5.9157               2.44                            5.9695                    27.816                     5.9157                       4.9089                               1.0068
+===================  =========================  ===================  ==============================  ========================  =========================  ===========================  ===================================  ========================
 
 Worst over the nine crossings:
 
-=============================  =====================  =========  ===================  =========  ================
-Figure                         Limit                  Worst      Corner               Margin     Verdict
-=============================  =====================  =========  ===================  =========  ================
-sp.s11_db                      at most -10            -21.636    ff_hot_1v62_rchigh   11.636     met
-sp.s21_db                      at least 11            13.927     ff_hot_1v62_rchigh   2.9271     met
-sp.s12_db                      at most -25            -35.225    ff_hot_1v62_rclow    10.225     met
-sp.k_min                       at least 1             1.4235     ff_cold_1v98_rchigh  0.42349    met
-sp.delta_max                   at most 1              0.99235    ff_hot_1v62_rchigh   0.0076479  met
-noise.nf_db                    at most 4.0            2.7563     ff_hot_1v62_rchigh   1.2437     met
-startup.settle_pct             at most 2              0.0073427  ff_hot_1v62_rchigh   1.9927     met
-startup.power_mw               at most 12 (tt only)   12.362     ff_hot_1v62_rclow    -0.3623    printed only
-func.gain_db                   at least 11            13.45      ff_hot_1v62_rchigh   2.45       met
-fixed.s11_db                   at most -10 (printed)  -20.071    ff_hot_1v62_rchigh   10.071     printed only
-startup.startup_gate_mv        at most 100            0.076882   ff_hot_1v62_rchigh   99.923     met
-startup.settle_ns              at most 1000           534.38     ff_hot_1v62_rchigh   465.62     met
-startup.peak_ratio             at most 1.5            1          ss_cold_1v62_rclow   0.5        met
-sp_lowgain.gain_step_db (max)  at most 14             12.029     ff_hot_1v62_rclow    1.971      met
-sp_lowgain.gain_step_db (min)  at least 10            11.394     ff_hot_1v62_rchigh   1.394      met
-sp_lowgain.s11_2400_db         at most -10            -20.972    ss_hot_1v62_rclow    10.972     met
-sp_lowgain.s11_2480_db         at most -10            -21.075    sf_cold_1v62_rchigh  11.075     met
-sp_lowgain.k_min               at least 1             11.894     sf_cold_1v62_rchigh  10.894     met
-sp_lowgain.delta_max           at most 1              0.99232    ff_hot_1v62_rchigh   0.0076781  met
-func.gain_switch_ns            at most 100            113.83     sf_cold_1v62_rchigh  -13.827    missed at 1 of 9
-func.tone_step_db (max)        at most 14             12.019     ff_hot_1v62_rclow    1.9809     met
-func.tone_step_db (min)        at least 10            11.404     ff_hot_1v62_rchigh   1.404      met
-func.vcas_step_mv              at most 10             2.2537     tt_1v98              7.7463     met
-startup_lowgain.settle_pct     at most 2              0.0072768  ff_hot_1v62_rchigh   1.9927     met
-startup_lowgain.peak_ratio     at most 1.5            1          ss_cold_1v62_rclow   0.5        met
-startup_lowgain.settle_ns      at most 1000           533.87     ff_hot_1v62_rchigh   466.13     met
-=============================  =====================  =========  ===================  =========  ================
+============================================  =====================  =========  ===================  =========  ================
+Figure                                        Limit                  Worst      Corner               Margin     Verdict
+============================================  =====================  =========  ===================  =========  ================
+sp.s11                                        at most -10            -21.636    ff_hot_1v62_rchigh   11.636     met
+sp.s21                                        at least 11            13.927     ff_hot_1v62_rchigh   2.9271     met
+sp.s12                                        at most -25            -35.225    ff_hot_1v62_rclow    10.225     met
+sp.rollett_k                                  at least 1             1.4235     ff_cold_1v98_rchigh  0.42349    met
+sp.delta                                      at most 1              0.99235    ff_hot_1v62_rchigh   0.0076479  met
+noise.nf                                      at most 4              2.7563     ff_hot_1v62_rchigh   1.2437     met
+noise.nf_typical                              at most 3 (printed)    2.7563     ff_hot_1v62_rchigh   0.24372    printed only
+startup.bias_settling                         at most 2              0.0073427  ff_hot_1v62_rchigh   1.9927     met
+startup.power                                 at most 12             12.362     ff_hot_1v62_rclow    -0.3623    missed at 1 of 9
+startup.startup_off                           at most 100            0.076882   ff_hot_1v62_rchigh   99.923     met
+startup.enable_settling_time                  at most 1000           534.38     ff_hot_1v62_rchigh   465.62     met
+startup.enable_peak                           at most 1.5            1          ss_cold_1v62_rclow   0.5        met
+func.function_typical                         at least 11            13.45      ff_hot_1v62_rchigh   2.45       met
+func.function                                 at least 11            13.45      ff_hot_1v62_rchigh   2.45       met
+func.gain_switch_ns                           at most 100            113.83     sf_cold_1v62_rchigh  -13.827    missed at 1 of 9
+func.tone_gain_step (max)                     at most 14             12.019     ff_hot_1v62_rclow    1.9809     met
+func.tone_gain_step (min)                     at least 10            11.404     ff_hot_1v62_rchigh   1.404      met
+func.vcas_step_mv                             at most 10             2.2537     tt_1v98              7.7463     met
+fixed.fixed_bias_s11                          at most -10 (printed)  -20.071    ff_hot_1v62_rchigh   10.071     printed only
+sp_lowgain.gain_step (max)                    at most 14             12.029     ff_hot_1v62_rclow    1.971      met
+sp_lowgain.gain_step (min)                    at least 10            11.394     ff_hot_1v62_rchigh   1.394      met
+sp_lowgain.lowgain_s11_2400                   at most -10            -20.972    ss_hot_1v62_rclow    10.972     met
+sp_lowgain.lowgain_s11_2480                   at most -10            -21.075    sf_cold_1v62_rchigh  11.075     met
+sp_lowgain.lowgain_k                          at least 1             11.894     sf_cold_1v62_rchigh  10.894     met
+sp_lowgain.lowgain_delta                      at most 1              0.99232    ff_hot_1v62_rchigh   0.0076781  met
+startup_lowgain.bias_settling_lowgain         at most 2              0.0072768  ff_hot_1v62_rchigh   1.9927     met
+startup_lowgain.enable_peak_lowgain           at most 1.5            1          ss_cold_1v62_rclow   0.5        met
+startup_lowgain.enable_settling_time_lowgain  at most 1000           533.87     ff_hot_1v62_rchigh   466.13     met
+============================================  =====================  =========  ===================  =========  ================
 
 Worst over all thirteen corners:
 
-=============================  =====================  ========  ===================  =========  =================
-Figure                         Limit                  Worst     Corner               Margin     Verdict
-=============================  =====================  ========  ===================  =========  =================
-sp.s11_db                      at most -10            -21.636   ff_hot_1v62_rchigh   11.636     met
-sp.s21_db                      at least 11            13.927    ff_hot_1v62_rchigh   2.9271     met
-sp.s12_db                      at most -25            -35.225   ff_hot_1v62_rclow    10.225     met
-sp.k_min                       at least 1             1.4235    ff_cold_1v98_rchigh  0.42349    met
-sp.delta_max                   at most 1              0.99235   ff_hot_1v62_rchigh   0.0076479  met
-noise.nf_db                    at most 4.0            2.9447    ss_hot               1.0553     met
-startup.settle_pct             at most 2              0.012863  ss_hot               1.9871     met
-startup.power_mw               at most 12 (tt only)   9.0929    tt                   2.9071     met
-func.gain_db                   at least 11            13.425    ss_cold              2.425      met
-fixed.s11_db                   at most -10 (printed)  -20.071   ff_hot_1v62_rchigh   10.071     printed only
-startup.startup_gate_mv        at most 100            0.076882  ff_hot_1v62_rchigh   99.923     met
-startup.settle_ns              at most 1000           603.92    ss_hot               396.08     met
-startup.peak_ratio             at most 1.5            1         tt                   0.5        met
-sp_lowgain.gain_step_db (max)  at most 14             12.109    ff_cold              1.891      met
-sp_lowgain.gain_step_db (min)  at least 10            11.394    ff_hot_1v62_rchigh   1.394      met
-sp_lowgain.s11_2400_db         at most -10            -17.9     ff_cold              7.8996     met
-sp_lowgain.s11_2480_db         at most -10            -21.075   sf_cold_1v62_rchigh  11.075     met
-sp_lowgain.k_min               at least 1             11.894    sf_cold_1v62_rchigh  10.894     met
-sp_lowgain.delta_max           at most 1              0.99232   ff_hot_1v62_rchigh   0.0076781  met
-func.gain_switch_ns            at most 100            113.83    sf_cold_1v62_rchigh  -13.827    missed at 1 of 13
-func.tone_step_db (max)        at most 14             12.105    ff_cold              1.895      met
-func.tone_step_db (min)        at least 10            11.404    ff_hot_1v62_rchigh   1.404      met
-func.vcas_step_mv              at most 10             2.2537    tt_1v98              7.7463     met
-startup_lowgain.settle_pct     at most 2              0.012895  ss_hot               1.9871     met
-startup_lowgain.peak_ratio     at most 1.5            1         tt                   0.5        met
-startup_lowgain.settle_ns      at most 1000           604.16    ss_hot               395.84     met
-=============================  =====================  ========  ===================  =========  =================
+============================================  =====================  ========  ===================  =========  =================
+Figure                                        Limit                  Worst     Corner               Margin     Verdict
+============================================  =====================  ========  ===================  =========  =================
+sp.s11                                        at most -10            -21.636   ff_hot_1v62_rchigh   11.636     met
+sp.s21                                        at least 11            13.927    ff_hot_1v62_rchigh   2.9271     met
+sp.s12                                        at most -25            -35.225   ff_hot_1v62_rclow    10.225     met
+sp.rollett_k                                  at least 1             1.4235    ff_cold_1v98_rchigh  0.42349    met
+sp.delta                                      at most 1              0.99235   ff_hot_1v62_rchigh   0.0076479  met
+noise.nf                                      at most 4              2.9447    ss_hot               1.0553     met
+noise.nf_typical                              at most 3 (printed)    2.9447    ss_hot               0.05529    printed only
+startup.bias_settling                         at most 2              0.012863  ss_hot               1.9871     met
+startup.power                                 at most 12             12.362    ff_hot_1v62_rclow    -0.3623    missed at 2 of 13
+startup.startup_off                           at most 100            0.076882  ff_hot_1v62_rchigh   99.923     met
+startup.enable_settling_time                  at most 1000           603.92    ss_hot               396.08     met
+startup.enable_peak                           at most 1.5            1         ss_cold_1v62_rclow   0.5        met
+func.function_typical                         at least 11            13.425    ss_cold              2.425      met
+func.function                                 at least 11            13.425    ss_cold              2.425      met
+func.gain_switch_ns                           at most 100            113.83    sf_cold_1v62_rchigh  -13.827    missed at 1 of 13
+func.tone_gain_step (max)                     at most 14             12.105    ff_cold              1.895      met
+func.tone_gain_step (min)                     at least 10            11.404    ff_hot_1v62_rchigh   1.404      met
+func.vcas_step_mv                             at most 10             2.2537    tt_1v98              7.7463     met
+fixed.fixed_bias_s11                          at most -10 (printed)  -20.071   ff_hot_1v62_rchigh   10.071     printed only
+sp_lowgain.gain_step (max)                    at most 14             12.109    ff_cold              1.891      met
+sp_lowgain.gain_step (min)                    at least 10            11.394    ff_hot_1v62_rchigh   1.394      met
+sp_lowgain.lowgain_s11_2400                   at most -10            -17.9     ff_cold              7.8996     met
+sp_lowgain.lowgain_s11_2480                   at most -10            -21.075   sf_cold_1v62_rchigh  11.075     met
+sp_lowgain.lowgain_k                          at least 1             11.894    sf_cold_1v62_rchigh  10.894     met
+sp_lowgain.lowgain_delta                      at most 1              0.99232   ff_hot_1v62_rchigh   0.0076781  met
+startup_lowgain.bias_settling_lowgain         at most 2              0.012895  ss_hot               1.9871     met
+startup_lowgain.enable_peak_lowgain           at most 1.5            1         ss_cold_1v62_rclow   0.5        met
+startup_lowgain.enable_settling_time_lowgain  at most 1000           604.16    ss_hot               395.84     met
+============================================  =====================  ========  ===================  =========  =================
+
+Printed without a limit (noise_lowgain, which binds no row), over all thirteen corners:
+
+===================================  =======  ==================  ========  ==================
+Figure                               Least    Corner              Greatest  Corner
+===================================  =======  ==================  ========  ==================
+noise_lowgain.nf_freq_ghz            2.4      ss_cold_1v62_rclow  2.4       ss_cold_1v62_rclow
+noise_lowgain.nf_db                  5.6719   ss_cold_1v62_rclow  7.526     ss_hot
+noise_lowgain.nf_2440_freq_ghz       2.44     ss_cold_1v62_rclow  2.44      ss_cold_1v62_rclow
+noise_lowgain.nf_2440_db             5.7405   ss_cold_1v62_rclow  7.6155    ss_hot
+noise_lowgain.flicker_pct            5.9642   ss_hot              27.816    ff_cold
+noise_lowgain.nf_summary_db          5.6719   ss_cold_1v62_rclow  7.526     ss_hot
+noise_lowgain.nf_without_flicker_db  4.9089   ff_cold             7.3074    ss_hot
+noise_lowgain.flicker_db             0.21865  ss_hot              1.0068    ff_cold
+===================================  =======  ==================  ========  ==================
 
 Notes on the results
 --------------------
@@ -279,6 +362,12 @@ thirteen corners and Im(Zin) between -5.0 and +8.3 ohm.
 ff_hot_1v62_rchigh and the least transient gain 13.43 dB at ss_cold. The
 step lies between 11.39 and 12.11 dB at every corner, in the sp bench and
 in the tone's gain at the end of each hold alike.
+
+**Low-gain noise.** noise_lowgain binds no row. Its noise figure at
+2.4 GHz spans 5.67 dB (ss_cold_1v62_rclow) to 7.53 dB (ss_hot) over the
+thirteen corners. The kit's 1/f noise makes 6.0 % (ss_hot) to 27.8 %
+(ff_cold) of F - 1 in low gain, 0.22 to 1.01 dB of the noise figure, from
+the per-device noise summary that tcl/noise_share.tcl reads.
 
 **Switching time.** The output settles within 0.5 dB of its final value in
 at most 88.8 ns at the sign-off corners (ss_cold), but in 113.8 ns at

@@ -46,10 +46,9 @@ than with a fixed current. What the loop narrows is the real part of the
 input impedance. The table compares the design with a copy of the same LNA
 biased from a fixed current (sugarmatch_fixed, which places the same pair
 wiring, taken from the extracted core, and the same gate resistance), in
-high gain. Both come from `make crossings-runs` on commits e747bc8 to
-3667dda, which hold the same circuits and benches (13 corners, the four
-sign-off corners and nine crossings), with the core extracted. See
-doc/crossings.rst.
+high gain. Both come from `make crossings-runs` on commit dbb28d5 (13
+corners, the four sign-off corners and nine crossings), with the core
+extracted. See doc/crossings.rst.
 
 | Figure over 13 corners | Constant-gm bias | Fixed current |
 |---|---|---|
