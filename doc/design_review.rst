@@ -518,7 +518,8 @@ ss_cold, ss_hot and ff_cold, core extracted).
        enables: at most 0.37 ns (ss_cold).
      - Row delay_err_ns (own, at most 2 ns) at every corner, with
        ``model.delay_err_en1_ns`` to ``model.delay_err_en7_ns``;
-       tests/model.test (enable and pattern cases).
+       tests/model.test (bench-enable, tb-enable-delays,
+       tb-enable-table-points and tb-enable-train).
    * - D2
      - The model bench timed the enable in its own power-up transient with
        a 5 ns step, 405 ns at ss_cold against the startup bench's 428 ns.
@@ -545,7 +546,7 @@ ss_cold, ss_hot and ff_cold, core extracted).
        at most 0.0012 nC (ss_hot), of 2.35 to 5.56 nC.
      - ``model.charge_err_nc`` and ``model.idd_off_ua`` against
        ``model.model_idd_off_ma`` at every corner; tests/model.test
-       (supply case).
+       (bench-supply and tb-supply).
    * - D4
      - The sampled update delayed the output by half a sample, a phase
        error of up to 2.0 degrees at the band edges.
@@ -557,7 +558,7 @@ ss_cold, ss_hot and ff_cold, core extracted).
        both modes).
      - ``model.s21_phase_err_2400_deg``, ``model.s21_phase_err_2480_deg``
        and the same figures of model_lowgain at every corner;
-       tests/model.test (response case).
+       tests/model.test (bench-response and tb-no-sample-delay).
    * - D5
      - Verilator 5.046 stopped on eight lint warnings, SEED changed
        nothing, and the testbench did not compile in Verilator.
