@@ -12,10 +12,13 @@ WITH_COIL := input_match tank
 NETLISTS := $(PLAIN:%=build/netlist/%.spice) $(WITH_COIL:%=build/netlist/%.spice)
 BENCHES := sp noise startup func fixed sp_lowgain noise_lowgain startup_lowgain
 CORNERS := tt ss_cold ss_hot ff_cold
+TCL_TESTS := stability gain_switch crossings two_tone touchstone model model_fit \
+	model_simulators datasheet noise_share
 comma := ,
 space := $(empty) $(empty)
 
 .PHONY: all netlist layout layout-plot plots results sim-op test test-tcl test-skrf signoff clean \
+	$(TCL_TESTS:%=test-tcl-%) \
 	$(BENCHES:%=sim-%) sim-model model-params touchstone datasheet-runs datasheet \
 	crossings crossings-locked crossings-table crossings-runs compression two-tone
 
@@ -153,20 +156,17 @@ results: netlist layout
 	@echo "Results at tt (core extracted, the rest schematic; func left out)"
 	@tclsh tcl/results.tcl sugarmatch $(TABLE_BENCHES)
 
-# tests
-test: test-tcl test-skrf signoff
+# tests: the Tcl tests and the four touchstone runs four at a time, each
+# test's output kept together, then the sign-off on every core
 
-test-tcl:
-	tclsh tests/stability.test
-	tclsh tests/gain_switch.test
-	tclsh tests/crossings.test
-	tclsh tests/two_tone.test
-	tclsh tests/touchstone.test
-	tclsh tests/model.test
-	tclsh tests/model_fit.test
-	tclsh tests/model_simulators.test
-	tclsh tests/datasheet.test
-	tclsh tests/noise_share.test
+test:
+	$(MAKE) -j4 --output-sync=target test-tcl test-skrf
+	$(MAKE) signoff
+
+test-tcl: $(TCL_TESTS:%=test-tcl-%)
+
+$(TCL_TESTS:%=test-tcl-%): test-tcl-%:
+	tclsh tests/$*.test
 
 test-skrf: touchstone
 	$(PYTHON) tests/skrf_check.py

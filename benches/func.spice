@@ -42,6 +42,9 @@ Rhold hold 0 1k
 
 .control
 set num_threads=1
+* only what is read is kept: every node of the extracted core would take
+* about 2 GB over the holds and double the run time
+save rfout source lowgain vdd xdut.xcore.vcas
 tran $&t_step $&t_stop $&t_read 20n
 
 * waveforms for tcl/gain_switch.tcl, with the tone's cycle count as a column

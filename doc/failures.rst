@@ -331,3 +331,46 @@ reading lies. In ``make datasheet-runs`` on commit ffc25ed the two readings
 differ by at most 0.0061 dB (high gain, tt) at the four corners in both
 modes, so the gain settles within a few nanoseconds of each step at these
 tolerances, and the short levels' readings stand.
+
+CI past its 30 minutes, and two model faults that no row could see
+------------------------------------------------------------------
+
+A clean-clone run of .ci/run on commit 1254234 took 4397 s on this
+machine's 8 cores and failed. The sign-off rows took 1740 s: the func bench
+ran 25 minutes a corner and each model bench 13 to 14 minutes, whose
+high-gain staircase alone took 10 minutes. The planted faults then took
+2411 s, since each fault runs its rows on one core, and three of them ran
+the model bench at four corners in turn.
+
+- func kept every node of the extracted core over its 600 ns of holds,
+  about 1.9 GB a run. It now saves the five vectors that it reads; at tt
+  (commit 1254234, run by hand) that took the run from 25 to 13 minutes
+  and gave the same gain_db and switching figures to 1e-8.
+- The staircases crossed the 10 us power-up and capped their step with a
+  pulse-train guide. At reltol 1e-4 each of the guide's edges cuts the
+  step and costs several more, about 285 points a tone cycle. They now
+  start from the operating point with the supply up and EN high, where
+  the sp decks stand, and cap the step at 1/64 of the period by tran's
+  maximum step, about 68 points a cycle: 105 s instead of 600 s at tt. The
+  gain at -35 dBm came within 0.007 dB of the sp deck's S21 at 2.44 GHz
+  against 0.034 dB before, P1dB moved from -10.66 to -10.68 dBm and c3 by
+  0.6 % (high gain, tt). This is not the loose step control of the note
+  above: the cap is tran's own and holds at every level. The model bench
+  checks that the operating point draws the powered-up supply current
+  within 2 %.
+- Finished transistor runs are kept under build/model_runs by the digest
+  of the deck and all that it includes, the ngspice start-up file and
+  the simulator's version, so that a fault planted in the model alone
+  reads them back instead of running ngspice again (15 s a corner instead
+  of 2 minutes at tt).
+- The model testbench ended in $fatal on any failed self-check, so the
+  model faults model_input_halved and model_lowgain_polarity left their
+  rows with no value, and signoff does not count a run that gives no
+  value as a catch. The halved input moved the output with EN low off the
+  testbench's expected off level, and the swapped low_gain pin ran a set
+  whose cubic the low-gain bench does not fit, so the low-gain sweep never
+  fell 1 dB. A failed self-check now leaves out only the figures that it
+  bears on and is counted in model_failures, which the rows model_checks
+  and model_lowgain_checks hold at zero; the rows of the figures left out
+  fail as unmeasured.
+- The Tcl tests and the four touchstone runs now run four at a time.

@@ -1,6 +1,7 @@
 # sugarmatch model benches
 
 package require Tcl 8.6
+package require sha256
 source [file join [file dirname [file normalize [info script]]] fit.tcl]
 source [file join [file dirname [file dirname [file normalize [info script]]]] tcl gain_switch.tcl]
 
@@ -19,12 +20,16 @@ namespace eval extract {
     # at most this many ngspice runs at once, each on one thread
     variable parallel 2
 
-    # power-up of the staircase as in the startup bench, the tone 1.5 us
-    # after EN
-    variable t_ramp 10e-6
-    variable t_en 10.5e-6
-    variable t_edge 1e-9
-    variable t_tone 12e-6
+    # Finished transistor runs are kept under build/model_runs by the digest
+    # of all that they read, so that a second run of the same deck (another
+    # bench at the corner, or a planted fault in the model alone) reads them
+    # back instead of running ngspice again.
+    variable kept_runs [file join $root build model_runs]
+
+    # The staircase starts from the operating point with the supply up and
+    # EN high, which is where the sp decks stand, and the tone 2 ns later.
+    # The power-up and the enable are the startup bench's.
+    variable t_tone 2e-9
 
     # Staircase of available input power, {dBm cycles settle}. Every level
     # is read over its last six cycles. The short levels are held 12 cycles,
@@ -205,8 +210,96 @@ proc extract::collect {chan} {
     lappend finished $entry
 }
 
+# Text of a deck with each include replaced by the digest of what it
+# includes and its comment lines left out, so that the same circuit read from
+# another folder, or for another bench, gives the same text. The kit's files are named by their path under PDK_ROOT, and are not
+# read.
+proc extract::expanded {path {depth 0}} {
+    if {$depth > 8} {
+        error "$path: includes nest more than eight deep"
+    }
+    set kit [file normalize [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}]]
+    set lines {}
+    foreach line [split [read_file $path] \n] {
+        if {[regexp {^\s*\*} $line]} {
+            continue
+        }
+        if {[regexp -nocase {^\s*\.(include|inc|lib)\s+"?([^"\s]+)"?(.*)$} $line -> - file rest]} {
+            set file [file normalize [file join [file dirname $path] $file]]
+            if {[string first $kit/ $file] == 0} {
+                set line "kit [string range $file [string length $kit] end]$rest"
+            } elseif {![file isfile $file]} {
+                error "$path includes $file, which is missing"
+            } else {
+                set line "digest [sha2::sha256 -hex [expanded $file [expr {$depth + 1}]]]$rest"
+            }
+        }
+        lappend lines $line
+    }
+    join $lines \n
+}
+
+# Digest of a deck, its includes, the ngspice start-up file and the
+# simulator's version: the name of its kept run
+proc extract::run_key {deck} {
+    variable ngspice_version
+    if {![info exists ngspice_version]} {
+        if {[catch {exec ngspice --version} text] && ![regexp {ngspice-\d+} $text]} {
+            error "ngspice --version failed: $text"
+        }
+        set ngspice_version [lindex [regexp -inline {ngspice-\S+} $text] 0]
+        if {$ngspice_version eq ""} {
+            error "ngspice --version printed no version"
+        }
+    }
+    set init ""
+    if {[info exists ::env(SPICE_USERINIT_DIR)]} {
+        set spiceinit [file join $::env(SPICE_USERINIT_DIR) .spiceinit]
+        if {[file isfile $spiceinit]} {
+            # it names the project's folder, which a copy moves
+            variable root
+            set init [string map [list $root ROOT] [read_file $spiceinit]]
+        }
+    }
+    sha2::sha256 -hex [join [list $ngspice_version $init [expanded $deck]] \n----\n]
+}
+
+# Put a kept run's log and output in the run folder; 1 if there was one
+proc extract::take_kept {key name output} {
+    variable kept_runs
+    variable directory
+    set kept [file join $kept_runs $key]
+    foreach file [list $name.log $output done] {
+        if {![file isfile [file join $kept $file]]} {
+            return 0
+        }
+    }
+    file copy -force [file join $kept $name.log] [file join $directory $name.log]
+    file copy -force [file join $kept $output] [file join $directory $output]
+    return 1
+}
+
+# Keep a finished, checked run under its key
+proc extract::keep {key name output} {
+    variable kept_runs
+    variable directory
+    set kept [file join $kept_runs $key]
+    if {[file isdirectory $kept]} {
+        return
+    }
+    set partial $kept.[pid].partial
+    file delete -force $partial
+    file mkdir $partial
+    file copy [file join $directory $name.log] [file join $directory $output] $partial
+    write_file [file join $partial done] "$name\n"
+    if {[catch {file rename $partial $kept}]} {
+        file delete -force $partial
+    }
+}
+
 # Run decks {name body output}, at most $parallel at once, the first
-# listed first, and return the text of each log by name
+# listed first, and return the text of each log by name. A deck whose kept
+# run exists is read from it and checked as a fresh run is.
 proc extract::run_decks {decks} {
     variable directory
     variable parallel
@@ -214,17 +307,28 @@ proc extract::run_decks {decks} {
     variable finished
 
     set queue {}
+    set logs [dict create]
+    set keys [dict create]
     foreach deck $decks {
         lassign $deck name body output
         file delete -force [file join $directory $name.log] [file join $directory $output]
-        lappend queue [list $name [write_deck $name $body] $output]
+        set path [write_deck $name $body]
+        set key [run_key $path]
+        dict set keys $name $key
+        if {[take_kept $key $name $output]} {
+            set text [read_file [file join $directory $name.log]]
+            check_run $name $text $output
+            dict set logs $name $text
+            say "$name read from its kept run [string range $key 0 11], the same deck and inputs"
+            continue
+        }
+        lappend queue [list $name $path $output]
     }
 
     set here [pwd]
     cd $directory
     set running [dict create]
     set finished {}
-    set logs [dict create]
     set failure ""
     while {[llength $queue] || [dict size $running]} {
         while {$failure eq "" && [llength $queue] && [dict size $running] < $parallel} {
@@ -273,6 +377,7 @@ proc extract::run_decks {decks} {
                 continue
             }
             dict set logs $name $text
+            keep [dict get $keys $name] $name [dict get $entry output]
             say [format "%s ran in %.0f s" $name $seconds]
         }
     }
@@ -339,11 +444,8 @@ proc extract::staircase_plan {mode} {
         $t_tone $centre $read_cycles
 }
 
-# Power-up, enable and the staircase in one transient
+# The staircase in one transient from the operating point
 proc extract::staircase_body {mode file} {
-    variable t_ramp
-    variable t_en
-    variable t_edge
     variable t_tone
     variable centre
 
@@ -352,8 +454,8 @@ proc extract::staircase_body {mode file} {
     lappend lines "* tight tolerances, without which a strong tone pumps M1's gate off VG"
     lappend lines ".options reltol=1e-4 vntol=10n"
     lappend lines ""
-    lappend lines "Vdd vdd 0 pwl(0 0 [format %.15g $t_ramp] {vdd})"
-    lappend lines "Ven en_source 0 pwl(0 0 [format %.15g $t_en] 0 [format %.15g [expr {$t_en + $t_edge}]] {vdd})"
+    lappend lines "Vdd vdd 0 {vdd}"
+    lappend lines "Ven en_source 0 {vdd}"
     lappend lines "Ren en_source en 1k"
     lappend lines "Vlg lowgain_source 0 [expr {$mode eq "low" ? "{vdd}" : 0}]"
     lappend lines "Rlg lowgain_source lowgain 1k"
@@ -379,23 +481,29 @@ proc extract::staircase_body {mode file} {
     lappend lines "Rl rfout 0 50"
     lappend lines ""
 
-    # The edges of this unloaded pulse train cap the time step at 1/64 of the
-    # tone period from the first level on, and leave the ramp coarse.
-    set edge [expr {0.25 / (16.0*$centre)}]
+    # With no power-up to cross, a maximum step of 1/64 of the tone period
+    # holds the whole run. A step guide of pulse edges would cap it as well,
+    # but at these tolerances each edge cuts the step and costs several more,
+    # about 285 points a cycle against about 68.
     set t_stop [dict get [lindex $plan end] stop]
-    lappend lines "* step guide"
-    lappend lines [format "Vguide guide 0 pulse(0 1 %.15g %.15g %.15g %.15g %.15g)" \
-        $t_tone $edge $edge $edge [expr {1.0 / (16.0*$centre)}]]
-    lappend lines "Rguide guide 0 1k"
-    lappend lines ""
     lappend lines ".control"
     lappend lines "set num_threads=1"
-    lappend lines "save rfout source xdut.gate xdut.xcore.vg"
-    lappend lines [format "tran 5p %.15g %.15g 5n" $t_stop [expr {$t_tone - 10e-9}]]
+    lappend lines "save rfout source xdut.gate xdut.xcore.vg i(vdd)"
+    lappend lines [format "tran 5p %.15g 0 %.15g" $t_stop [expr {1.0 / (64.0*$centre)}]]
+    lappend lines "let idd_op_ma = -1000*i(vdd)\[0\]"
+    lappend lines "echo \"idd_op_ma = \$&idd_op_ma\""
     lappend lines "let offset = v(xdut.gate) - v(xdut.xcore.vg)"
     lappend lines "wrdata $file v(rfout) v(source) offset"
     lappend lines ".endc"
     return [join $lines \n]
+}
+
+# Supply current at the staircase's operating point, in mA
+proc extract::staircase_idd {text} {
+    if {![regexp -line {^idd_op_ma = (\S+)$} $text -> value] || ![fit::finite $value] || $value <= 0} {
+        error "the staircase printed no supply current at its operating point"
+    }
+    return $value
 }
 
 # The startup bench's own deck, which also prints its EN edge times
@@ -459,8 +567,14 @@ proc extract::run_model {measure} {
         error "vvp failed on the model testbench; see $run_log"
     }
 
+    # A failed self-check (Error: tb:) is said here and counted by the
+    # testbench in model_failures; anything else that complains stops the run.
     set results {}
     foreach line [split $text \n] {
+        if {[regexp {^Error: tb: (.*)$} $line -> complaint]} {
+            say "model testbench self-check failed: $complaint"
+            continue
+        }
         if {[regexp {^\s*(Error|ERROR|Fatal|FATAL|error:|Warning|WARNING)} $line]} {
             error "model testbench: [string trim $line]; see $run_log"
         }
@@ -583,17 +697,26 @@ proc extract::pole_figures {signal} {
 }
 
 # Print the model's agreement with one mode's transistors
+# S21 points, the pole and the added noise of one mode. A model figure that
+# the testbench left out after a failed self-check leaves out what it gives.
 proc extract::agreement_figures {signal model prefix} {
     set points [dict get $signal points]
     foreach mhz {2400 2480} {
         set s21 [lindex [fit::at_frequency $points [expr {$mhz*1e6}]] 2]
-        figure s21_err_${mhz}_db [expr {abs([dict get $model ${prefix}_s21_${mhz}_db] - [fit::db $s21])}]
-        set phase [expr {[dict get $model ${prefix}_s21_${mhz}_deg] - [fit::degrees $s21]}]
-        figure s21_phase_err_${mhz}_deg [expr {$phase - 360.0*round($phase / 360.0)}]
+        if {[dict exists $model ${prefix}_s21_${mhz}_db]} {
+            figure s21_err_${mhz}_db [expr {abs([dict get $model ${prefix}_s21_${mhz}_db] - [fit::db $s21])}]
+            set phase [expr {[dict get $model ${prefix}_s21_${mhz}_deg] - [fit::degrees $s21]}]
+            figure s21_phase_err_${mhz}_deg [expr {$phase - 360.0*round($phase / 360.0)}]
+        }
     }
-    figure nf_err_db [expr {abs([dict get $model ${prefix}_nf_db] - [fit::noise_figure_db [dict get $signal sv]])}]
-    figure iip3_dbm [dict get $model ${prefix}_iip3_dbm]
-    figure s21_min_db [dict get $model ${prefix}_s21_min_db]
+    if {[dict exists $model ${prefix}_nf_db]} {
+        figure nf_err_db [expr {abs([dict get $model ${prefix}_nf_db] - [fit::noise_figure_db [dict get $signal sv]])}]
+    }
+    foreach name {iip3_dbm s21_min_db} {
+        if {[dict exists $model ${prefix}_$name]} {
+            figure $name [dict get $model ${prefix}_$name]
+        }
+    }
 }
 
 proc extract::pole_parameters {pole sv prefix} {
@@ -723,6 +846,15 @@ proc extract::main {mode} {
         dict set values C3 [dict get $staircase c3]
         set enable [enable [dict get $logs startup]]
         set table [dict get $enable table]
+
+        # The staircase starts from the operating point, the startup deck
+        # from a power-up; a supply current that differs would show a bias
+        # loop resting in another state.
+        set idd_op [staircase_idd [dict get $logs staircase]]
+        set idd_on [expr {1e3*[dict get $enable i_on]}]
+        if {abs($idd_op - $idd_on) > 0.02*$idd_on} {
+            error "the staircase's operating point draws $idd_op mA and the powered-up circuit $idd_on mA"
+        }
         dict set values POWERUP_DELAY_S [dict get $table powerup]
         foreach j {1 2 3 4 5} off [dict get $table offs] delay [dict get $table delays] {
             dict set values OFF${j}_S $off
@@ -737,6 +869,7 @@ proc extract::main {mode} {
         say "fitting the cubic"
         set staircase [compression low staircase_lowgain.txt]
         dict set values LOW_C3 [dict get $staircase c3]
+        set idd_op [staircase_idd [dict get $logs staircase_lowgain]]
     } else {
         say "fitting the switching times"
         set switching [switching [file join $directory envelope.txt]]
@@ -781,13 +914,23 @@ proc extract::main {mode} {
             lappend required ${prefix}_$name
         }
     }
-    foreach name $required {
-        if {![dict exists $results $name]} {
-            error "the model testbench printed no $name"
-        }
+    if {![dict exists $results model_failures]} {
+        error "the model testbench printed no model_failures"
     }
-    if {$mode ne "switch"} {
-        check_curve [file join $directory $curve]
+    set failed [dict get $results model_failures]
+    if {$failed == 0} {
+        foreach name $required {
+            if {![dict exists $results $name]} {
+                error "the model testbench printed no $name"
+            }
+        }
+        if {$mode ne "switch"} {
+            check_curve [file join $directory $curve]
+        }
+    } else {
+        # the row on model_failures fails; the figures that the failed
+        # checks void are missing, and so are the rows that read them
+        say "$failed self-checks of the model testbench failed; the figures they bear on are left out"
     }
 
     # Print the transistors' figures, the fit and the agreement
@@ -799,6 +942,7 @@ proc extract::main {mode} {
     if {$mode ne "switch"} {
         pole_figures $signal
         staircase_figures $staircase
+        figure staircase_idd_ma $idd_op
     }
     if {$mode eq "high"} {
         figure off_db [fit::db $h_off]
@@ -828,7 +972,7 @@ proc extract::main {mode} {
     if {$mode ne "switch"} {
         agreement_figures $signal $results $prefix
     }
-    if {$mode eq "high"} {
+    if {$mode eq "high" && [dict exists $results model_delay_en7_ns]} {
         set errors {}
         for {set n 1} {$n <= 7} {incr n} {
             set transistors [expr {1e9*[lindex $delays $n-1]}]
@@ -839,7 +983,7 @@ proc extract::main {mode} {
         }
         figure delay_err_ns [fit::largest $errors]
         figure charge_err_nc [expr {[dict get $results model_charge_1us_nc] - 1e9*[dict get $enable charge]}]
-    } elseif {$mode eq "switch"} {
+    } elseif {$mode eq "switch" && [dict exists $results model_to_high_ns]} {
         figure switch_err_ns [fit::largest [list \
             [expr {[dict get $results model_to_low_ns] - [dict get $switching switch_to_low_ns]}] \
             [expr {[dict get $results model_to_high_ns] - [dict get $switching switch_to_high_ns]}]]]

@@ -89,6 +89,12 @@ module sugarmatch_tb;
     integer tone_samples;
     integer two_tone_samples;
     integer failures;
+    // A failed self-check voids the figures that it bears on, which are then
+    // not printed; the others are, and model_failures counts the failures.
+    bit not_ready;
+    bit bad_p1db [0:1];
+    bit bad_nf [0:1];
+    bit bad_enable;
     bit measure_high, measure_low, measure_switching;
 
     function real amplitude(input real dbm);
@@ -156,9 +162,11 @@ module sugarmatch_tb;
             else
                 noisy_step;
         end
-        if (!idd_in_band(quiet_side ? quiet_idd : noisy_idd))
+        if (!idd_in_band(quiet_side ? quiet_idd : noisy_idd)) begin
             fail($sformatf("%s instance draws %g mA after %g ns, not yet on", name,
                            quiet_side ? quiet_idd : noisy_idd, wait_s * 1.0e9));
+            not_ready = 1'b1;
+        end
     endtask
 
     // Drive one tone and correlate the output with the input over count
@@ -241,8 +249,10 @@ module sugarmatch_tb;
             last_drop_db = drop_db;
         end
         $fclose(file);
-        if (!found)
+        if (!found) begin
             fail($sformatf("the %s-gain gain does not fall by 1 dB up to %g dBm", mode_name(mode), last_pin_dbm));
+            bad_p1db[mode] = 1'b1;
+        end
     endtask
 
     // Two tones 5 MHz apart around 2.44 GHz. Each product is read over
@@ -301,6 +311,7 @@ module sugarmatch_tb;
             i = i + 1;
             if (i > IMPULSE_LIMIT) begin
                 fail($sformatf("the impulse response has not decayed after %0d samples", IMPULSE_LIMIT));
+                bad_nf[mode] = 1'b1;
                 power = 0.0;
             end
         end
@@ -414,9 +425,11 @@ module sugarmatch_tb;
         narrow_sigma = 1.0 / $sqrt(1.0 * NOISE_BATCHES * BATCH_SAMPLES / BLOCK_SAMPLES);
         $display("tb: density near df 0 from %0d ns Hann blocks is %.4f of the shaped estimate, one sigma %.4f",
                  $rtoi(BLOCK_SAMPLES * ts_ps / 1000.0 + 0.5), narrow_density[mode] / density, narrow_sigma);
-        if (!(absolute(narrow_density[mode] / density - 1.0) <= 6.0 * narrow_sigma))
+        if (!(absolute(narrow_density[mode] / density - 1.0) <= 6.0 * narrow_sigma)) begin
             fail($sformatf("the output noise near df 0 in %s gain does not follow the measured response",
                            mode_name(mode)));
+            bad_nf[mode] = 1'b1;
+        end
     endtask
 
     // Edges of enable_pattern.txt, one a line as time_s level judged, with
@@ -578,12 +591,15 @@ module sugarmatch_tb;
 
             // end of a judged enable
             if (tracking) begin
-                if (!in_band)
+                if (!in_band) begin
                     fail($sformatf("enable %0d: idd_ma %g mA is not in its band when EN falls",
                                    enables, pattern_idd));
-                else if (rf_ps < 0.0 || absolute(rf_ps - entry_ps) > 1.5 * ts_ps)
+                    bad_enable = 1'b1;
+                end else if (rf_ps < 0.0 || absolute(rf_ps - entry_ps) > 1.5 * ts_ps) begin
                     fail($sformatf("enable %0d: the output turns on at %.3f ns, idd_ma enters its band at %.3f ns",
                                    enables, rf_ps * 1.0e-3, entry_ps * 1.0e-3));
+                    bad_enable = 1'b1;
+                end
                 delay_ns[enables - 1] = entry_ps * 1.0e-3 - listed_s * 1.0e9;
                 tracking = 1'b0;
             end
@@ -613,10 +629,14 @@ module sugarmatch_tb;
                     stage = 1;
             end
         end
-        if (enables == 0)
+        if (enables == 0) begin
             fail("the enable pattern judges no enable");
-        if (stage != 3)
+            bad_enable = 1'b1;
+        end
+        if (stage != 3) begin
             fail("the enable pattern has no off interval after the first judged enable");
+            bad_enable = 1'b1;
+        end
     endtask
 
     string measure;
@@ -634,6 +654,12 @@ module sugarmatch_tb;
         pattern_en = 1'b0;
         pattern_in = 0.0;
         failures = 0;
+        not_ready = 1'b0;
+        bad_p1db[0] = 1'b0;
+        bad_p1db[1] = 1'b0;
+        bad_nf[0] = 1'b0;
+        bad_nf[1] = 1'b0;
+        bad_enable = 1'b0;
         quiet_sample = 1;
 
         ts_ps = quiet.TS_PS;
@@ -711,7 +737,7 @@ module sugarmatch_tb;
                 run_pattern;
         join
 
-        if (measure_high) begin
+        if (measure_high && !not_ready) begin
             noise_figure(0);
             $display("model_s21_2400_db = %.6g", db20(s21_re[0], s21_im[0]));
             $display("model_s21_2400_deg = %.6g", degrees(s21_re[0], s21_im[0]));
@@ -720,18 +746,21 @@ module sugarmatch_tb;
             $display("model_s21_2480_db = %.6g", db20(s21_re[8], s21_im[8]));
             $display("model_s21_2480_deg = %.6g", degrees(s21_re[8], s21_im[8]));
             $display("model_s21_min_db = %.6g", s21_min_db[0]);
-            $display("model_p1db_dbm = %.6g", p1db_dbm[0]);
+            if (!bad_p1db[0])
+                $display("model_p1db_dbm = %.6g", p1db_dbm[0]);
             $display("model_iip3_dbm = %.6g", iip3_dbm[0]);
-            $display("model_nf_db = %.6g", nf_db[0]);
-            for (i = 0; i < enables; i = i + 1)
-                $display("model_delay_en%0d_ns = %.6g", i + 1, delay_ns[i]);
-            if (enables > 0)
+            if (!bad_nf[0])
+                $display("model_nf_db = %.6g", nf_db[0]);
+            if (!bad_enable) begin
+                for (i = 0; i < enables; i = i + 1)
+                    $display("model_delay_en%0d_ns = %.6g", i + 1, delay_ns[i]);
                 $display("model_delay_ns = %.6g", delay_ns[0]);
-            $display("model_idd_on_ma = %.6g", idd_on_ma);
-            $display("model_idd_off_ma = %.6g", idd_off_ma);
-            $display("model_charge_1us_nc = %.6g", charge_nc);
+                $display("model_idd_on_ma = %.6g", idd_on_ma);
+                $display("model_idd_off_ma = %.6g", idd_off_ma);
+                $display("model_charge_1us_nc = %.6g", charge_nc);
+            end
         end
-        if (measure_low) begin
+        if (measure_low && !not_ready) begin
             noise_figure(1);
             $display("model_lowgain_s21_2400_db = %.6g", db20(s21_re[9], s21_im[9]));
             $display("model_lowgain_s21_2400_deg = %.6g", degrees(s21_re[9], s21_im[9]));
@@ -740,17 +769,21 @@ module sugarmatch_tb;
             $display("model_lowgain_s21_2480_db = %.6g", db20(s21_re[17], s21_im[17]));
             $display("model_lowgain_s21_2480_deg = %.6g", degrees(s21_re[17], s21_im[17]));
             $display("model_lowgain_s21_min_db = %.6g", s21_min_db[1]);
-            $display("model_lowgain_p1db_dbm = %.6g", p1db_dbm[1]);
+            if (!bad_p1db[1])
+                $display("model_lowgain_p1db_dbm = %.6g", p1db_dbm[1]);
             $display("model_lowgain_iip3_dbm = %.6g", iip3_dbm[1]);
-            $display("model_lowgain_nf_db = %.6g", nf_db[1]);
+            if (!bad_nf[1])
+                $display("model_lowgain_nf_db = %.6g", nf_db[1]);
         end
-        if (measure_switching) begin
+        if (measure_switching && !not_ready) begin
             $display("model_to_low_ns = %.6g", to_low_ns);
             $display("model_to_high_ns = %.6g", to_high_ns);
         end
 
-        if (failures > 0)
-            $fatal(1, "tb: %0d measurements failed", failures);
+        // a failed self-check is counted, not fatal, so that the figures it
+        // does not touch still reach their rows; model/extract.tcl prints
+        // the count as a figure, which has a row of its own
+        $display("model_failures = %0d", failures);
         $finish(0);
     end
 

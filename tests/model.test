@@ -397,8 +397,9 @@ test tb-run {each form of the bench ends cleanly and reports no failure} -body {
 
 test tb-figures {each plusarg prints its own figures once, in order, and no other line with an equals sign} -body {
     set result {}
-    foreach name {both high low switch} expected [list [concat $high_names $low_names $switch_names] \
-            $high_names $low_names $switch_names] {
+    foreach name {both high low switch} expected [list [concat $high_names $low_names $switch_names model_failures] \
+            [concat $high_names model_failures] [concat $low_names model_failures] \
+            [concat $switch_names model_failures]] {
         set text [lindex [dict get $runs $name] 2]
         set printed [figures_of $text]
         lappend result $name [expr {[dict keys $printed] eq [list {*}$expected]}] \
@@ -417,6 +418,43 @@ test tb-curves {each plusarg writes its own compression curve} -body {
     }
     set result
 } -result {both 1 1 high 1 0 low 0 1 switch 0 0}
+
+test tb-no-failures {every form of the bench counts no failed self-check} -body {
+    lmap name {both high low switch} {
+        lindex [dict get [figures_of [lindex [dict get $runs $name] 2]] model_failures] 0
+    }
+} -result {0 0 0 0}
+
+# A pattern with no judged enable fails two self-checks of the enable. The
+# bench still ends cleanly and prints the figures that those checks do not
+# touch, leaves out the enable's, and counts the two failures.
+test tb-failed-check {a failed self-check voids its own figures only, and is counted} -body {
+    set chan [open $pattern r]
+    set original [read $chan]
+    close $chan
+    set lines {}
+    foreach line [split [string trim $original] \n] {
+        if {[regexp {^\s*#} $line]} {
+            lappend lines $line
+        } else {
+            lappend lines [join [lreplace $line 2 2 0]]
+        }
+    }
+    set unjudged [file join $scratch unjudged_pattern.txt]
+    set chan [open $unjudged w]
+    puts $chan [join $lines \n]
+    close $chan
+    set dir [run_folder tb_unjudged $example $unjudged]
+    lassign [run_in $dir vvp -n $vvp +measure=high] status text
+    set printed [figures_of $text]
+    set enable_names {model_delay_en1_ns model_delay_en2_ns model_delay_en3_ns model_delay_en4_ns
+        model_delay_en5_ns model_delay_en6_ns model_delay_en7_ns model_delay_ns
+        model_idd_on_ma model_idd_off_ma model_charge_1us_nc}
+    set kept [lmap name $high_names {expr {$name in $enable_names ? [continue] : $name}}]
+    list $status [expr {[dict keys $printed] eq [concat $kept model_failures]}] \
+        [lindex [dict get $printed model_failures] 0] \
+        [regexp -line {^Error: tb: the enable pattern judges no enable$} $text]
+} -result {0 1 2 1}
 
 test tb-s21 {S21 at 2.40, 2.44 and 2.48 GHz in both modes against the discrete response} -body {
     set notes {}

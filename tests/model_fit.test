@@ -867,6 +867,91 @@ test startup-body {the startup deck prints its edge times inside its control sec
         [regexp {\n\.csparam edge_pulse=\{t_pulse\} edge_period=\{t_period\} edge_pulses=\{pulses\}\n$} $body]
 } -result {0 1 1 1}
 
+test staircase-body {the staircase starts from the operating point, its step capped by tran, with no guide} -body {
+    set body [extract::staircase_body high staircase.txt]
+    set period [expr {1.0 / $extract::centre}]
+    set stop [dict get [lindex [extract::staircase_plan high] end] stop]
+    regexp -line {^tran 5p (\S+) (\S+) (\S+)$} $body -> t_stop t_start t_max
+    list [regexp -line {^Vdd vdd 0 \{vdd\}$} $body] [regexp -line {^Ven en_source 0 \{vdd\}$} $body] \
+        [regexp {pwl|pulse|Vguide} $body] [regexp -line {^Vlg lowgain_source 0 0$} $body] \
+        [expr {abs($t_stop - $stop) < 1e-15}] $t_start [expr {abs($t_max - $period/64) < 1e-16}] \
+        [regexp -line {^\.options reltol=1e-4 vntol=10n$} $body] \
+        [regexp -line {^echo "idd_op_ma = \$&idd_op_ma"$} $body] \
+        [regexp -line {^Vlg lowgain_source 0 \{vdd\}$} [extract::staircase_body low staircase_lowgain.txt]]
+} -result {1 1 0 1 1 0 1 1 1 1}
+
+test staircase-idd {the supply current at the staircase's operating point, and its absence} -body {
+    list [extract::staircase_idd "x\nidd_op_ma = 5.05162\ny"] \
+        [catch {extract::staircase_idd "idd_op_ma = nan"}] [catch {extract::staircase_idd "idd_op_ma = -1"}] \
+        [catch {extract::staircase_idd "no current here"} message] $message
+} -result {5.05162 1 1 1 {the staircase printed no supply current at its operating point}}
+
+# Two folders that hold the same circuit under other paths, as a planted
+# fault's copy of the project does
+proc kept_case {name top_text {comment ""}} {
+    set dir [file join $::scratch kept $name]
+    file mkdir [file join $dir spice]
+    foreach {file text} [list spice/part.spice "R1 a b 1k\n" spice/top.spice $top_text] {
+        set chan [open [file join $dir $file] w]
+        puts -nonewline $chan $text
+        close $chan
+    }
+    set deck [file join $dir run.spice]
+    set chan [open $deck w]
+    puts $chan "* run in $dir$comment"
+    puts $chan ".include \"[file join $dir spice top.spice]\""
+    puts $chan ".include \"$::env(PDK_ROOT)/sky130A/libs.tech/combined/continuous/models_fet.spice\""
+    puts $chan "V1 a 0 1\n.op\n.end"
+    close $chan
+    return $deck
+}
+
+test run-key {a kept run's key follows what the deck reads, not where it lies or its comments} -setup {
+    set saved_pdk [expr {[info exists env(PDK_ROOT)] ? $env(PDK_ROOT) : ""}]
+    set env(PDK_ROOT) [file join $scratch kit]
+} -body {
+    set top ".include part.spice\nX1 a 0 part\n"
+    set one [extract::run_key [kept_case one $top]]
+    set two [extract::run_key [kept_case two $top " with another comment"]]
+    set three [extract::run_key [kept_case three ".include part.spice\nX1 a 0 part m=2\n"]]
+    set dir [file join $scratch kept four]
+    kept_case four $top
+    set chan [open [file join $dir spice part.spice] w]
+    puts $chan "R1 a b 2k"
+    close $chan
+    set four [extract::run_key [file join $dir run.spice]]
+    set missing [kept_case five ".include nothing.spice\n"]
+    list [string length $one] [expr {$one eq $two}] [expr {$one ne $three}] [expr {$one ne $four}] \
+        [catch {extract::run_key $missing} message] [string match "*nothing.spice, which is missing" $message]
+} -cleanup {
+    if {$saved_pdk eq ""} {unset env(PDK_ROOT)} else {set env(PDK_ROOT) $saved_pdk}
+    file delete -force [file join $scratch kept]
+} -result {64 1 1 1 1 1}
+
+test kept-runs {a finished run is kept and read back; a kept run without its mark is not} -setup {
+    set saved $extract::kept_runs
+    set extract::kept_runs [file join $scratch kept_runs]
+    set extract::directory [file join $scratch run_folder]
+    file mkdir $extract::directory
+} -body {
+    foreach {file text} {deck.log "log of deck\n" deck.txt "1 2\n"} {
+        set chan [open [file join $extract::directory $file] w]
+        puts -nonewline $chan $text
+        close $chan
+    }
+    extract::keep abc deck deck.txt
+    file delete [file join $extract::directory deck.log] [file join $extract::directory deck.txt]
+    set back [extract::take_kept abc deck deck.txt]
+    set text [extract::read_file [file join $extract::directory deck.txt]]
+    file delete [file join $extract::kept_runs abc done]
+    list $back $text [extract::take_kept abc deck deck.txt] [extract::take_kept other deck deck.txt]
+} -cleanup {
+    set extract::kept_runs $saved
+    unset extract::directory
+    file delete -force [file join $scratch kept_runs] [file join $scratch run_folder]
+} -result {1 {1 2
+} 0 0}
+
 # Summary
 set passed $tcltest::numTests(Passed)
 set failed $tcltest::numTests(Failed)

@@ -114,7 +114,11 @@ and model_lowgain benches in `make datasheet-runs` on commit ffc25ed (the
 same circuits). The noise figure rises in low gain because the tank and
 load noise are referred through 12 dB less gain. The staircases run at
 reltol 1e-4 and vntol 10 nV, without which a strong tone pumps M1's gate
-off VG in the simulation, and read the levels about the 1 dB point twice,
+off VG in the simulation. Since commit 1254234 they start from the
+operating point with the supply up and EN high, with the step capped at
+1/64 of the tone period, instead of crossing the power-up with a step
+guide; at tt that moved high gain's P1dB by 0.02 dB (doc/failures.rst).
+They read the levels about the 1 dB point twice,
 about 3 ns and 23 ns after each step. The two readings differ by at most
 0.006 dB, and M1's gate stays within 0.71 mV of VG up to the highest held
 level (doc/failures.rst). The datasheet gives both modes' P1dB at every
@@ -261,8 +265,8 @@ each writing its set into its run folder as sugarmatch_params.svh:
 
 | Bench | Runs | Fits |
 |---|---|---|
-| model | sp with EN high and low, .noise with noiseless port resistors, the startup bench's deck, and a staircase of tone levels in high gain | the high-gain set, the gain with EN low, the enable delay and the supply current |
-| model_lowgain | the same sp and .noise runs, and a staircase in low gain | the low-gain set |
+| model | sp with EN high and low, .noise with noiseless port resistors, the startup bench's deck, and a staircase of tone levels in high gain from the operating point | the high-gain set, the gain with EN low, the enable delay and the supply current |
+| model_lowgain | the same sp and .noise runs, and a staircase in low gain from the operating point | the low-gain set |
 | model_switch | the same sp and .noise runs, and the func bench's deck | the change of set after a LOWGAIN edge; binds no row and runs outside CI |
 
 Each bench then runs the model on model/sugarmatch_tb.sv in Icarus and
@@ -270,7 +274,20 @@ prints its agreement with the transistors: S21 and its phase at 2.40 and
 2.48 GHz, the noise figure, the time into the 2 % band after each of the
 startup pattern's seven enables, the supply charge in the first
 microsecond, and the switching times. Both staircases run at reltol 1e-4
-and vntol 10 nV and print M1's gate offset from VG at every level. The
+and vntol 10 nV and print M1's gate offset from VG at every level, and the
+model bench stops if the staircase's operating point draws a supply
+current more than 2 % from the powered-up circuit's. A self-check of the
+testbench that fails (the enable against the supply current, the 1 dB
+point reached, the shape of the noise, the decay of the impulse response)
+leaves out the figures that it bears on and is counted in model_failures,
+which the rows model_checks and model_lowgain_checks hold at zero.
+
+The benches keep each finished ngspice run under build/model_runs, named by
+the SHA-256 digest of its deck with every file that it includes (the kit's
+by path), the ngspice start-up file and the simulator's version. A run of
+the same deck with the same inputs, as in a fault planted in the model
+alone, reads the kept run back and checks its log as it would a fresh one.
+`make clean` removes them. The
 model's IIP3 follows from its cubic, at its P1dB plus about 9.6 dB, so it
 cannot show the two IM3 products apart. `make two-tone` runs two tones on
 the transistors at each corner, outside CI, and the datasheet gives both.
