@@ -114,11 +114,11 @@ and model_lowgain benches in `make datasheet-runs` on commit ffc25ed (the
 same circuits). The noise figure rises in low gain because the tank and
 load noise are referred through 12 dB less gain. The staircases run at
 reltol 1e-4 and vntol 10 nV, without which a strong tone pumps M1's gate
-off VG in the simulation. Since commit 1254234 they start from the
+off VG in the simulation. Since commit f1d4103 they start from the
 operating point with the supply up and EN high, with the step capped at
 1/64 of the tone period, instead of crossing the power-up with a step
-guide; at tt that moved high gain's P1dB by 0.02 dB (doc/failures.rst).
-They read the levels about the 1 dB point twice,
+guide; `make datasheet-runs` on f1d4103 gives the same input P1dB ranges
+as the table above to 0.1 dB (doc/failures.rst). They read the levels about the 1 dB point twice,
 about 3 ns and 23 ns after each step. The two readings differ by at most
 0.006 dB, and M1's gate stays within 0.71 mV of VG up to the highest held
 level (doc/failures.rst). The datasheet gives both modes' P1dB at every
@@ -168,6 +168,8 @@ corners and where it occurs, except the rows held at tt alone.
 | Model enable delay error, worst of seven enables (own row) | at most 2 ns | | 0.37 ns (ss_cold) |
 | Model S21 error in low gain at 2.40 GHz (own row) | at most 0.5 dB | | 0.040 dB (ss_cold) |
 | Model S21 error in low gain at 2.48 GHz (own row) | at most 0.5 dB | | 0.038 dB (tt) |
+| Failed self-checks of the model testbench, high gain and enable (own row) | none | | 0 at every corner (CI on f1d4103) |
+| Failed self-checks of the model testbench, low gain (own row) | none | | 0 at every corner (CI on f1d4103) |
 | Step, high gain less low gain at 2.44 GHz (own row) | 10 to 14 dB | 11.43 dB (ss_cold) | 11.62 dB (ss_cold) |
 | S11 at 2.40 GHz in low gain (own row) | at most -10 dB | -14.4 dB (ff_cold) | -17.9 dB (ff_cold) |
 | S11 at 2.48 GHz in low gain (own row) | at most -10 dB | -17.6 dB (ff_cold) | -21.8 dB (ss_cold) |
@@ -316,12 +318,16 @@ make plots           # the plots of doc/plots from those runs
 `make sim-BENCH` runs one bench at tt (`make sim-model` the model bench),
 and `make sim-op` prints the loop's operating point (gm(Ma)·Rset, leg
 currents) from the schematic, since it reads devices by name. The CI script
-.ci/run installs what it needs and runs `make test`. Its last full run, on
-a fresh clone of commit 099aef3 with ../shared linked beside it and an empty HOME
-on 8 cores, took 1075 s of wall time (17 min 55 s), of which the sign-off
-rows of sugarmatch took 368 s and its planted faults 647 s. The func bench,
-which now holds each gain mode for 300 ns after its high-gain reading, is
-the longest single run.
+.ci/run installs what it needs and runs `make test`, which runs the Tcl
+tests and the four touchstone runs four at a time and then `signoff run`
+on both configurations. Its last full run, on a fresh clone of commit
+f1d4103 with nothing beside it and an empty HOME on this machine's 8 cores,
+took 1592 s of wall time (26 min 32 s): 42 s to install, 82 s for the
+tests, the touchstone runs and lna_core's sign-off, 1024 s for the sign-off
+rows of sugarmatch and 444 s for its planted faults. The func bench, which
+holds each gain mode for 300 ns after its high-gain reading, is the longest
+single run, about 16 minutes a corner there; the rows cannot end before it
+does.
 
 ## Tools
 

@@ -339,7 +339,14 @@ startup_lowgain bench).
 The transistors' input P1dB at 2.44 GHz comes from the compression
 staircase of the model bench in high gain and of the model_lowgain bench
 in low gain. It is one transient at reltol 1e-4 and vntol 10 nV, without
-which a strong tone pumps M1's gate off VG. The levels about each mode's
+which a strong tone pumps M1's gate off VG. In the runs on ffc25ed behind
+these tables it crossed the power-up first, with a step guide. Since
+commit f1d4103 it starts from the operating point with the supply up and
+EN high and its step capped at 1/64 of the tone period. In `make
+datasheet-runs` on f1d4103 every cell of the table below rounds to the
+same value except four of the model's: high gain's P1dB at tt
+(-10.28 dBm), low gain's P1dB at ff_cold (-10.46 dBm), and high gain's
+IIP3 at tt (-0.65 dBm) and at ff_cold (-2.27 dBm). The levels about each mode's
 1 dB point are held 61 cycles and read twice, 20 ns apart, and the Gain
 step table gives the largest gate offset and the change between the two
 reads. The model's P1dB and IIP3 come from its own sweep and two-tone run
