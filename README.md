@@ -321,13 +321,14 @@ currents) from the schematic, since it reads devices by name. The CI script
 .ci/run installs what it needs and runs `make test`, which runs the Tcl
 tests and the four touchstone runs four at a time and then `signoff run`
 on both configurations. Its last full run, on a fresh clone of commit
-f1d4103 with nothing beside it and an empty HOME on this machine's 8 cores,
-took 1592 s of wall time (26 min 32 s): 42 s to install, 82 s for the
-tests, the touchstone runs and lna_core's sign-off, 1024 s for the sign-off
-rows of sugarmatch and 444 s for its planted faults. The func bench, which
-holds each gain mode for 300 ns after its high-gain reading, is the longest
-single run, about 16 minutes a corner there; the rows cannot end before it
-does.
+c37974c with nothing beside it and an empty HOME on this machine's 8 cores,
+took 1269 s of wall time (21 min 9 s): 26 s to install, 63 s for the tests,
+the touchstone runs and lna_core's sign-off, 798 s for the sign-off rows of
+sugarmatch and 382 s for its planted faults. The run before it, on
+f1d4103, took 1592 s on the same machine (1024 s of rows, 444 s of
+faults). The func bench, which holds each gain mode for 300 ns after its
+high-gain reading, is the longest single run (12.4 to 13.2 minutes a corner
+on c37974c), and the rows cannot end before it does.
 
 ## Tools
 
