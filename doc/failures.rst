@@ -351,10 +351,12 @@ the model bench at four corners in turn.
   step and costs several more, about 285 points a tone cycle. They now
   start from the operating point with the supply up and EN high, where
   the sp decks stand, and cap the step at 1/64 of the period by tran's
-  maximum step, about 68 points a cycle: 105 s instead of 600 s at tt. The
+  maximum step, about 68 points a cycle: 105 s instead of 600 s at tt. In
+  the model bench at tt with the core extracted (the old staircase from the
+  CI run on 1254234, the new one run by hand on the same netlists) the
   gain at -35 dBm came within 0.007 dB of the sp deck's S21 at 2.44 GHz
-  against 0.034 dB before, P1dB moved from -10.66 to -10.68 dBm and c3 by
-  0.6 % (high gain, tt). This is not the loose step control of the note
+  against 0.034 dB before, and the transistors' P1dB moved from -10.66 to
+  -10.68 dBm and c3 by 0.6 % (high gain). This is not the loose step control of the note
   above: the cap is tran's own and holds at every level. The model bench
   checks that the operating point draws the powered-up supply current
   within 2 %.
@@ -362,7 +364,8 @@ the model bench at four corners in turn.
   of the deck and all that it includes, the ngspice start-up file and
   the simulator's version, so that a fault planted in the model alone
   reads them back instead of running ngspice again (15 s a corner instead
-  of 2 minutes at tt).
+  of 2 minutes, model bench at tt with model_input_halved applied, run by
+  hand on f1d4103's sources).
 - The model testbench ended in $fatal on any failed self-check, so the
   model faults model_input_halved and model_lowgain_polarity left their
   rows with no value, and signoff does not count a run that gives no

@@ -212,8 +212,8 @@ proc extract::collect {chan} {
 
 # Text of a deck with each include replaced by the digest of what it
 # includes and its comment lines left out, so that the same circuit read from
-# another folder, or for another bench, gives the same text. The kit's files are named by their path under PDK_ROOT, and are not
-# read.
+# another folder, or for another bench, gives the same text. The kit's files
+# are named by their path under PDK_ROOT, and are not read.
 proc extract::expanded {path {depth 0}} {
     if {$depth > 8} {
         error "$path: includes nest more than eight deep"
@@ -696,9 +696,9 @@ proc extract::pole_figures {signal} {
     figure noise_nv [expr {1e9*sqrt([dict get $signal sv])}]
 }
 
-# Print the model's agreement with one mode's transistors
-# S21 points, the pole and the added noise of one mode. A model figure that
-# the testbench left out after a failed self-check leaves out what it gives.
+# Print the model's agreement with one mode's transistors. A model figure
+# that the testbench left out after a failed self-check leaves out what it
+# gives.
 proc extract::agreement_figures {signal model prefix} {
     set points [dict get $signal points]
     foreach mhz {2400 2480} {
