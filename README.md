@@ -326,7 +326,9 @@ took 1269 s of wall time (21 min 9 s): 26 s to install, 63 s for the tests,
 the touchstone runs and lna_core's sign-off, 798 s for the sign-off rows of
 sugarmatch and 382 s for its planted faults. The run before it, on
 f1d4103, took 1592 s on the same machine (1024 s of rows, 444 s of
-faults). The func bench, which holds each gain mode for 300 ns after its
+faults), and one on dfa3238 with ../shared copied beside the clone, so
+that signoff compared the lock (LOCK PASS in both configurations), took
+1724 s (1164 s of rows, 460 s of faults). The func bench, which holds each gain mode for 300 ns after its
 high-gain reading, is the longest single run (12.4 to 13.2 minutes a corner
 on c37974c), and the rows cannot end before it does.
 
