@@ -625,3 +625,10 @@ ss_cold, ss_hot and ff_cold, core extracted).
        (ff_cold), against the model's -0.63, -3.11, -0.27 and -2.24 dBm.
      - ``make two-tone`` (benches/two_tone.spice, tcl/two_tone.tcl), its
        figures in the datasheet beside the model's; tests/two_tone.test.
+   * - L4
+     - The documents omitted that the figures need VDD and VSS ideal at RF,
+       and that high gain's cascodes pass the highest supply below the
+       input P1dB.
+     - medium
+     - Datasheet rows and README sentences state both.
+     - No run; documents only.

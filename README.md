@@ -83,7 +83,10 @@ Steering acts above MID, so M1 sees the same gate swing in both modes. In
 the runs named below the low-gain input P1dB lies 0.3 dB (ss_cold) to
 2.0 dB (tt) above high gain's. Use the mode to protect the stages after the
 LNA. A step ahead of M1, such as a switched attenuator at RFIN, would be
-needed to protect the LNA itself.
+needed to protect the LNA itself. Nor is the P1dB a safe input level: in
+high gain the cascodes' drain-source voltage rises above the highest
+supply at inputs below the input P1dB, and no largest safe input is
+stated.
 
 | Figure, worst of the four corners | High gain | Low gain |
 |---|---|---|
@@ -374,6 +377,12 @@ signoff's netlist of the cells.
 | EN | in | 1.8 V CMOS enable, high is on |
 | LOWGAIN | in | 1.8 V CMOS, high selects low gain (about 12 dB less) |
 | VDD, VSS | supply | 1.62 to 1.98 V |
+
+VDD and VSS are taken ideal at RF at the IP's pins, with the source at
+RFIN and the load at RFOUT returned to VSS. Every figure is taken so.
+Inductance in the supply or ground path resonates with Cdec or couples
+the output into the input, and can take the gain, the match and Rollett K
+past their limits.
 
 ## Benches
 

@@ -50,6 +50,8 @@ These tables come from `make datasheet-runs` and `make datasheet` on commit ffc2
 | Band | 2.400 to 2.4835 GHz |
 | EN | rises after the supply has settled, and the enable figures hold for a 1 ns edge driven through 1 kohm |
 | Coils | Q of 10 at 2.4 GHz (Lg 7.1 nH, Ls 0.7 nH, Ld 2.8 nH) |
+| Supply and ground | VDD and VSS ideal at RF at the IP's pins, with the source at RFIN and the load at RFOUT returned to VSS. Every figure is taken so. Inductance in the supply or ground path resonates with Cdec or couples the output into the input, and can take the gain, the match and Rollett K past their limits. |
+| Input level | No largest safe input is stated. In high gain the cascodes' drain-source voltage rises above the highest supply at inputs below the input P1dB, so the P1dB is not a safe input level. |
 
 The four corners are tt (1.80 V, 27 C), ss_cold (1.62 V, -40 C, resistors
 and MIM high), ss_hot (1.62 V, 85 C, resistors and MIM high) and ff_cold
@@ -351,6 +353,10 @@ IIP3 at tt (-0.65 dBm) and at ff_cold (-2.27 dBm). The levels about each mode's
 step table gives the largest gate offset and the change between the two
 reads. The model's P1dB and IIP3 come from its own sweep and two-tone run
 in Icarus with the parameters of the same corner.
+
+The input P1dB is not a safe input level: in high gain the cascodes'
+drain-source voltage rises above the highest supply at inputs below the
+input P1dB, and no largest safe input is stated.
 
 <!-- table linearity: written by tcl/datasheet.tcl -->
 | Figure | tt | ss_cold | ss_hot | ff_cold | Bench |
